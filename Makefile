@@ -1,0 +1,40 @@
+# awake-charge: build, simulate and sign off the channel
+
+PYTHON := .venv/bin/python
+SIGNOFF := signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv main test pytest signoff pending clean
+
+all: main
+
+venv: .venv/.installed
+
+.venv/.installed: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the main job: the channel's pulse and linearity at the typical corner
+main: venv
+	$(SIGNOFF) sim signoff/channel.toml function --corner tt
+	$(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
+
+signoff: venv
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,82 @@
+"""Shared steps of the post scripts: run folder, log checks, raw files, printing."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasurementError, read_raw  # noqa: E402
+
+OFFSET_LIMIT_MV = 60.0
+FALLBACK = re.compile(r"transient op", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set: run this script from signoff")
+    return Path(folder)
+
+
+def figures_of_log(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no ngspice log")
+    text = log.read_text(errors="replace")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures.setdefault(match.group(1), []).append(float(match.group(2)))
+            except ValueError:
+                pass
+    return text, figures
+
+
+def fail_on_bad_run(folder, offsets=None, limit=OFFSET_LIMIT_MV):
+    """Refuse a run whose operating point fell back to a transient one or left x away from ref.
+
+    offsets (mV) default to the op_x_minus_ref_mv lines of the log.
+    """
+    text, figures = figures_of_log(folder)
+    if FALLBACK.search(text):
+        raise MeasurementError(f"{folder / 'run.log'}: the operating point fell back to a transient one")
+    if offsets is None:
+        offsets = figures.get("op_x_minus_ref_mv")
+    if not offsets:
+        raise MeasurementError(f"{folder / 'run.log'}: no offset of x from ref")
+    worst = max(abs(v) for v in offsets)
+    if not worst <= limit:
+        raise MeasurementError(f"{folder / 'run.log'}: x sits {worst:.1f} mV from ref at the operating point")
+    return figures
+
+
+def load_transient(path):
+    plots = read_raw(path)
+    wave = plots[-1]
+    if "time" not in wave:
+        raise MeasurementError(f"{path}: no time vector")
+    return wave
+
+
+def supply_power(wave, start, window=1e-6):
+    """vdd times the supply current averaged over the window before start."""
+    time = wave["time"]
+    grid = np.linspace(start - window, start, 201)
+    current = -np.mean(np.interp(grid, time, wave["i(vdd)"]))
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(supply):
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    return supply * current
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,21 @@
+"""Post script of the function bench: pulse height, decay and power."""
+
+from common import fail_on_bad_run, load_transient, report, run_folder, supply_power
+from measure import measure_pulse
+
+START = 2e-6
+
+
+def main():
+    folder = run_folder()
+    fail_on_bad_run(folder)
+    wave = load_transient(folder / "function.raw")
+    pulse = measure_pulse(wave["time"], wave["v(out)"], START, name="function out", fit_end=9e-6, judge_end=9e-6)
+    report("amplitude_mv", 1e3 * pulse.amplitude)
+    report("decay_us", 1e6 * pulse.decay)
+    report("rise_ns", 1e9 * pulse.rise)
+    report("power_mw", 1e3 * supply_power(wave, START))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,23 @@
+function: one 0.3 pC pulse through the whole channel
+.include bench/fixture.spice
+.include circuit/channel.spice
+
+* supply; the reference draws its 1 uA from it, so i(vdd) holds all of the power
+vdd vdd 0 {vdd}
+xreference vdd ibias reference
+xdetector in 0 detector charge=0.3p start=2u
+xchannel in out ibias vdd 0 channel
+cadc out 0 5p
+
+.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
+.save v(out) v(xchannel.x) v(xchannel.ref) i(vdd)
+
+.control
+op
+let op_x_minus_ref_mv = 1000*(v(xchannel.x)-v(xchannel.ref))
+print op_x_minus_ref_mv
+tran 2n 12u 0 10n
+set filetype=ascii
+write function.raw v(out) v(xchannel.x) i(vdd)
+.endc
+.end

@@ -1,0 +1,34 @@
+leakage: 0.3 and 0.6 pC without leakage and at 0.5 nA of either sign
+.include bench/fixture.spice
+.include circuit/channel.spice
+
+.param charge=0.3p leakage=0
+vdd vdd 0 {vdd}
+xreference vdd ibias reference
+xdetector in 0 detector charge={charge} leakage={leakage} start=2u
+xchannel in out ibias vdd 0 channel
+cadc out 0 5p
+
+.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
+.save v(out) v(xchannel.x) v(xchannel.ref)
+
+.control
+set filetype=ascii
+let case = 0
+foreach i 0 0.5n -0.5n
+  foreach q 0.3p 0.6p
+    alterparam leakage = $i
+    alterparam charge = $q
+    reset
+    op
+    let x_minus_ref_mv = 1000*(v(xchannel.x)-v(xchannel.ref))
+    echo leakage_offset $i $q $&x_minus_ref_mv
+    tran 2n 8u 0 10n
+    let case = case + 1
+    echo leakage_case $&case $i $q
+    write leakage_$&case v(out)
+    destroy all
+  end
+end
+.endc
+.end

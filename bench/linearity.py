@@ -1,0 +1,57 @@
+"""Post script of the linearity bench: gain, INL, tail, rise, peak factors and headroom."""
+
+import numpy as np
+
+from common import fail_on_bad_run, load_transient, report, run_folder
+from measure import MeasurementError, charge_gain, measure_pulse, worst
+
+START = 2e-6
+CHARGES = ["0.03p", "0.075p", "0.15p", "0.225p", "0.3p", "0.375p", "0.45p", "0.525p", "0.6p"]
+FULL_CHARGE = 0.6
+
+
+def picocoulomb(text):
+    return float(text.rstrip("p"))
+
+
+def main():
+    folder = run_folder()
+    fail_on_bad_run(folder)
+    waves = {q: load_transient(folder / f"linearity_{q}") for q in CHARGES}
+
+    pulses = {q: measure_pulse(w["time"], w["v(out)"], START, name=f"out at {q}C") for q, w in waves.items()}
+
+    # charge gain and INL over the eight charges from 0.075 pC
+    line_charges = [q for q in CHARGES if picocoulomb(q) >= 0.075]
+    line = charge_gain([picocoulomb(q) for q in line_charges], [pulses[q].amplitude for q in line_charges],
+                       full_charge=FULL_CHARGE)
+    tails = {q: 100.0 * p.tail_error / line.full_scale for q, p in pulses.items()}
+
+    report("gain_v_per_pc", line.gain)
+    report("full_scale_v", line.full_scale)
+    report("inl_pct", line.inl_pct)
+    report("tail_pct", worst(tails.values(), "tail"))
+    report("rise_ns", 1e9 * worst((p.rise for p in pulses.values()), "rise"))
+    report("decay_us", 1e6 * pulses["0.3p"].decay)
+    for k, q in enumerate(CHARGES, 1):
+        report(f"peak_factor_{k}", pulses[q].peak_factor)
+        report(f"tail_pct_{k}", tails[q])
+
+    # headroom at full scale
+    full = waves["0.6p"]
+    report("x_min_v", float(np.min(full["v(xchannel.x)"])))
+    node0 = {q: measure_pulse(w["time"], w["v(xchannel.node0)"], START, name=f"node0 at {q}C", judge_end=5e-6)
+             for q, w in waves.items() if q in ("0.03p", "0.525p", "0.6p")}
+    report("node0_swing_v", node0["0.6p"].amplitude)
+    report("node0_min_v", float(np.min(full["v(xchannel.node0)"])))
+
+    # follower gain from the pulse heights: smallest pulse, and the slope at full scale
+    if node0["0.6p"].amplitude <= node0["0.525p"].amplitude:
+        raise MeasurementError("node0 does not grow from 0.525 to 0.6 pC")
+    report("follower_gain_rest", pulses["0.03p"].amplitude / node0["0.03p"].amplitude)
+    report("follower_gain_full_scale", (pulses["0.6p"].amplitude - pulses["0.525p"].amplitude)
+           / (node0["0.6p"].amplitude - node0["0.525p"].amplitude))
+
+
+if __name__ == "__main__":
+    main()

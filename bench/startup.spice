@@ -1,0 +1,18 @@
+startup: supply ramp from zero, detector discharged
+.include bench/fixture.spice
+.include circuit/channel.spice
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+xreference vdd ibias reference
+xdetector in 0 detector
+xchannel in out ibias vdd 0 channel
+cadc out 0 5p
+.save v(out) v(in) v(xchannel.x)
+
+* every node starts at zero
+.control
+tran 10u 80m 0 20u uic
+set filetype=ascii
+write startup.raw v(out) v(in) v(xchannel.x)
+.endc
+.end

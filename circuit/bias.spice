@@ -1,0 +1,181 @@
+* bias: nA mirror chain, ref and vload
+.subckt bias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc ref vload vload_sense
+* master
+xmaster master master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA, 50 nA per um at L=2
+xmastertop ibias ibias master vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same density, ibias becomes a cascode line
+* first division
+xdivide pdivcasc master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 nA, a fifth of the master
+* pmos division
+xpdiv pdiv pdiv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=5 nf=20 ad=29.0 as=29.0 pd=211.6 ps=211.6 $ 20 unit fingers at 10 nA each
+xpdivcasc pdivcasc pdivcasc pdiv vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=5 nf=20 ad=29.0 as=29.0 pd=211.6 ps=211.6 $ stacked diode sets the cascode gate
+xpfeed feedmid pdiv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit width, 10 nA
+xpfeedcasc ncasc pdivcasc feedmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches the diode's drain voltage
+* sink reference stacks
+* Ten unit stacks share 10 nA, so each carries the core's 1 nA density.
+xnref0 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc0 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref1 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc1 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref2 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc2 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref3 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc3 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref4 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc4 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref5 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc5 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref6 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc6 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref7 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc7 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref8 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc8 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnref9 nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnrefcasc9 ncasc ncasc nsink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+* source reference feed
+xnfeed0 feed0 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc0 psrc ncasc feed0 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed1 feed1 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc1 psrc ncasc feed1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed2 feed2 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc2 psrc ncasc feed2 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed3 feed3 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc3 psrc ncasc feed3 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed4 feed4 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc4 psrc ncasc feed4 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed5 feed5 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc5 psrc ncasc feed5 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed6 feed6 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc6 psrc ncasc feed6 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed7 feed7 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc7 psrc ncasc feed7 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed8 feed8 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc8 psrc ncasc feed8 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnfeed9 feed9 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnfeedcasc9 psrc ncasc feed9 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+* source reference stacks
+xpref0 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc0 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref1 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc1 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref2 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc2 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref3 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc3 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref4 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc4 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref5 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc5 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref6 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc6 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref7 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc7 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref8 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc8 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpref9 pmid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xprefcasc9 psrc pcasc pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+* source cascode gate
+xnpcasc0 pcascfeed0 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc0 pcasc ncasc pcascfeed0 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc1 pcascfeed1 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc1 pcasc ncasc pcascfeed1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc2 pcascfeed2 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc2 pcasc ncasc pcascfeed2 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc3 pcascfeed3 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc3 pcasc ncasc pcascfeed3 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc4 pcascfeed4 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc4 pcasc ncasc pcascfeed4 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc5 pcascfeed5 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc5 pcasc ncasc pcascfeed5 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc6 pcascfeed6 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc6 pcasc ncasc pcascfeed6 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc7 pcascfeed7 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc7 pcasc ncasc pcascfeed7 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc8 pcascfeed8 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc8 pcasc ncasc pcascfeed8 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xnpcasc9 pcascfeed9 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xnpcasccasc9 pcasc ncasc pcascfeed9 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xpcasc pcasc pcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow long diode at 10 nA, 0.2 V more V_SG than a unit
+* line decoupling
+xcnsink nsink vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, pole near 10 kHz
+xcncasc ncasc vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xcpsrc psrc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, pole near 10 kHz
+xcpcasc pcasc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+* ref
+xrefsink ref master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.8 uA
+xref ref ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input device's density, 80 nA per um at L=1
+xcref ref vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+* vload reference
+xrtop vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.55 V at 2 uA
+xreplica raw raw tap vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower's density, cancels its V_SG
+xtapsink raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA, supply independent
+* filter
+xpseudobias pseudogate pseudogate raw raw sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ ten unit fingers at 0.1 nA each, 0.1 V less V_SG than a unit
+xnpseudo pseudogate nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xpseudo1 pseudo1 pseudogate raw raw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ subthreshold at zero drain bias, gigaohms
+xpseudo2 pseudo2 pseudogate pseudo1 raw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xpseudo3 filtered pseudogate pseudo2 raw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=141.42 l=141.42 $ 40 pF
+* start-up bypass
+* The timer node jumps with the supply and the 1 nA unit drains it in a few ms,
+* so the filter charges through the switch and is then left to the pseudo-resistor.
+xbypass raw startup filtered vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation, gate at vss
+xctimer vdd startup sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xntimer startup nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+* vload follower
+* The input device's source is the sense port, joined to vload at R0 in the channel, so the
+* stability bench can open this loop between the two.
+xfollow drive filtered vload_sense vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 nf=8 ad=116.0 as=116.0 pd=804.64 ps=804.64 $ about 40 uA, 800 um2 of gate for low 1/f
+xrsink drive vss vss sky130_fd_pr__res_high_po w=1.41 l=250 $ sets 40 uA, no bias line noise
+xoutput vload drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=29.0 as=29.0 pd=202.32 ps=202.32 $ shunt feedback, sources R0's current
+xccomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=62.45 l=62.45 $ 7.8 pF, dominant pole
+xcload vload vss sky130_fd_pr__cap_mim_m3_1 w=40.00 l=40.00 $ 3.2 pF
+* OTA lines
+* Each line is the reference branch that the OTA's device is scaled from. vbn and vbp
+* carry the whole mirror chain's noise 50 and 20 times into the OTA, where it reads as
+* several nV/rtHz at the input, so each goes through a pseudo-resistor of some GOhm into
+* 10 pF. A poly filter cannot do this: its own noise above the corner falls only as
+* sqrt(4kT/R)/(2 pi f C). The start-up switches bypass the filters while the timer runs.
+xotamirror otamirror otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA from the master
+xotamirror_feed otamirror master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
+xvbn_feed vbn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA
+xvbn_diode vbn_raw vbn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.1 l=3 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ the folding sink at 1/50
+xvbn_filter vbn_raw vbn_gate vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of its gate diode's W/L at zero drain bias, about 3 GOhm
+xvbn_gate vbn_gate vbn_gate vbn_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 1 nA diode on the line sets the filter's gate
+xvbn_gate_source vbn_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xvbn_gate_cascode vbn_gate pcasc vbn_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xvbn_bypass vbn_raw startup vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
+xvcn_feed vcn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA
+xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, leaves the fold node near 0.39 V
+xvcn_filter vcn_raw vcn_gate vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbn
+xvcn_gate vcn_gate vcn_gate vcn_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbn
+xvcn_gate_source vcn_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xvcn_gate_cascode vcn_gate pcasc vcn_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xvcn_bypass vcn_raw startup vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
+xvbp_diode vbp_raw vbp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=2 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ the load source at 1/20
+xvbp_feed vbp_raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
+xvbp_filter vbp_raw vbp_gate vbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of its gate diode's W/L at zero drain bias
+xvbp_gate vbp_gate vbp_gate vbp_raw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 1 nA diode on the line sets the filter's gate
+xvbp_gate_cascode vbp_gate ncasc vbp_gate_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xvbp_gate_sink vbp_gate_mid nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xvbp_bypass vbp_raw startup_low vbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xstartup_invert_n startup_low startup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timer inverted for the PMOS switch
+xstartup_invert_p startup_low startup vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, no current once settled
+xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
+xvcp_diode vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 0.3 V across the load source
+xvcp_feed vcp master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
+xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
+* follower line
+* The reference stack is the follower's split-length sink at 1/25, filtered like vbn.
+xvbf_feed vbf_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA
+xvbf_top vbf_raw vbf_raw vbf_split vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the sink's cascode at 1/25
+xvbf_bottom vbf_split vbf_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the sink's lower device at 1/25
+xvbf_filter vbf_raw vbf_gate vbf vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbn
+xvbf_gate vbf_gate vbf_gate vbf_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbn
+xvbf_gate_source vbf_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
+xvbf_gate_cascode vbf_gate pcasc vbf_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xvbf_bypass vbf_raw startup vbf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
+.ends bias

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by readers who had only the
+requirements and the plan and worked concrete cases through it. The table keeps each
+serious and major finding with the fix that was taken and the test or run that covers it.
+"Schematic" runs are ``signoff run signoff/channel.toml`` on the transistor netlists with
+junction areas and estimated wire loads; nothing has been extracted yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Charge gain at ss with caps high: a follower with its body on vss gains 0.76 to 0.81,
+       which takes the charge gain below 0.7225 V/pC.
+     - serious
+     - The follower sits in an isolated p-well. Simulation showed that the node gain with
+       its parasitics (0.93) and the ballistic deficit (0.90) leave only 0.82 V/pC ahead of
+       the follower at tt, so a follower gain of 0.90 would miss at ss. The body is tied to
+       the source instead, for a gain of 0.998 that is flat over the swing.
+     - charge_gain and function rows at every corner (worst 0.753 V/pC at ss_hot); the
+       linearity bench prints each peak factor and the follower's gain at rest and at full
+       scale.
+   * - R2
+     - A body-effect follower bends its gain by 3% over the swing, 0.16 to 0.22% FS of INL.
+     - serious
+     - Body on the source: the gain moves from 0.9977 at rest to 0.9956 at full scale.
+     - inl and tail rows at every corner; follower_gain_rest and follower_gain_full_scale.
+   * - R3
+     - Follower slew on the falling edge at ff with caps low.
+     - serious
+     - 100 uA sink (15 V/us into 5 pF and the 1.5 pF well).
+     - inl and rise_time at ff_cold and ff_hot (INL 0.163% FS at ff_cold).
+   * - R4
+     - Start-up judged on out alone passes long before the channel works.
+     - serious
+     - settle_ms is the latest settling of out (1 mV), x and in (10 mV).
+     - startup row at every corner (worst 23.0 ms at ss_hot); the runs with 0.5 nA of
+       leakage of either sign are not run yet.
+   * - R5
+     - ENC at ff_hot: R0 at its low corner and hot plus both pairs give about 450 e-.
+     - serious
+     - Each block's share is printed at every corner; attempts are recorded in the design
+       failure notes.
+     - enc row, 486.6 e- at ff_hot, pending. Shares at ff_hot: R0 388, input device and
+       folding sink 179, reset pair 168, follower 127.
+   * - R6
+     - Noise of vload and the follower through n·R0.
+     - serious
+     - vload comes from a flipped voltage follower with an 800 um² input device behind a
+       pseudo-resistor filter; the follower has 1000 um² of gate.
+     - noise bench shares: vload buffer 38.6 e-, follower 105.8 e- at tt.
+   * - M1
+     - x below the folding cascode's headroom at full scale.
+     - major
+     - ref about 1.0 V below vdd.
+     - linearity prints x_min_v (1.099 V at tt); crossing runs not run yet.
+   * - M2
+     - A silent transient operating point gives false figures.
+     - major
+     - Every bench sets .nodeset on in, x, node0 and ref; its post script fails on the
+       fallback or on x more than 60 mV from ref. The leakage bench holds its leaky
+       operating points to 150 mV, because x moves by n·V_T·ln 3 (56 mV) by design there.
+     - every bench; tests/test_bench_logs.py.
+   * - M3
+     - T1's margin in its tail at +0.5 nA under mismatch.
+     - major
+     - 25 um² units, each its own instance.
+     - leakage_gain_shift_mismatch (0.158% worst of ten samples).
+   * - M4
+     - Pile-up of a full-scale and a half-scale pulse within 175 us.
+     - major
+     - The model will carry the range of x and the pair's limit.
+     - not yet run (the model is pending).
+   * - M5
+     - CI time on two cores.
+     - major
+     - The nine charges of a linearity run share one ngspice process.
+     - times in the README.
+   * - M6
+     - Peak factor falls with amplitude.
+     - major
+     - The linearity bench prints every peak factor.
+     - peak factors 0.965 to 0.971 at tt, inl row.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 1
+     - A fast-reset trigger on out releases after about 1 us whatever the overload, because
+       out recovers with its own 1 us constant while x is still pinned.
+     - major
+     - Not built yet. The rule is on the pending list: the trigger sits on x, its lower
+       threshold beyond the full-scale swing of x and its release near ref.
+     - fast_reset row of signoff/pending.
+   * - 2
+     - The tail rows could pass without the cancellation if the fit's baseline floated.
+     - major
+     - Already handled. The fit has only A and tau free, the baseline is held at the
+       microsecond before the pulse, and the departure is judged to 30 us after the peak.
+       With T3's drains moved to vdd the tail row reads 0.204% FS at tt and fails.
+     - tests/test_pulse.py (pedestal case); the fault scaled_pair_drain_on_supply.
+   * - 3
+     - ENC from a plain CR-RC^4 on out counts a step where the channel gives a 1 us
+       exponential.
+     - major
+     - Already handled. The noise bench refers the output noise to the detector current
+       through the simulated transfer function and weights that spectrum, which equals a
+       shaper whose zero cancels the channel's pole exactly.
+     - noise bench; tests/test_enc.py (coefficients 1.79 and 0.256).

@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each failure met while designing the channel, with its cause and fix. Figures are schematic
+simulations at tt (3.3 V, 27 C) unless stated.
+
+OTA bias lines carried the mirror chain's noise
+-----------------------------------------------
+
+The first channel, still with a stand-in follower, read 1374 e- of ENC at tt. Every OTA line was a reference branch of a few uA
+mirrored from the 1 uA master, and the folding sink and the load source copy their gate lines
+50 and 20 times, so the noise of every device up the chain reached the folding node as several
+nV/rtHz at the input. A 500 kOhm poly resistor and 10 pF on vbn and vbp brought it to 744 e-,
+but such a filter's own noise above its corner falls only as sqrt(4kT/R)/(2 pi f C). The lines
+vbn, vbp, vcn and vbf now each pass through a pseudo-resistor into 10 pF. It is a long narrow
+MOS at zero drain bias whose gate is set by a 1 nA diode of 100 times its W/L on the line, a
+few GOhm by design, and a switch bypasses it while the start-up timer runs. With the real
+follower ENC is 432 e-.
+
+A follower gain of 0.90 missed the charge gain
+----------------------------------------------
+
+The plan set the follower's gain near 0.90, with a body divider in an isolated p-well. The
+first cut of that follower read 241 nV/rtHz at 100 Hz, mostly from its sink's reference line
+mirrored 20 times and then from the device's flicker, its gain changed by 0.8% over the swing, and the body lagged out by
+about 35 ns behind the 1.5 pF well. The channel ahead of the follower also gives less than
+the plan assumed: 0.93 of the node gain survives the parasitics on node0, and the ballistic
+deficit is 0.90, so 0.82 V/pC reaches the follower at tt. A gain of 0.90 would have put the
+charge gain near 0.74 V/pC at tt and below 0.7225 V/pC at ss. The body is now tied to the
+source in the isolated well: the gain is 0.998, flat to 0.2% over the swing, and the
+charge gain is 0.753 to 0.900 V/pC over the five corners.
+
+The p-well diode lost tens of uA to round-off
+---------------------------------------------
+
+The kit's pw2nd diode has a series resistance of 1 nOhm divided by its area. At 2000 um²
+ngspice lost about 60 uA to round-off and pulled the well to 0.12 V. The instance sets
+rs_int=1, after which the junction leaks its expected 6 pA.
+
+The input device stops near 3 mS
+--------------------------------
+
+The plan asked for 4 mS from the input device at 160 uA. The kit's 5 V PMOS tops out near
+18 /V of g_m/I_D however wide it is drawn: 2.9 mS at 1500/1 um, 3.2 mS at 8000/1 um. The
+charge loop crosses over at 3.8 MHz with 89 deg of margin, x rose in about 90 ns in the OTA's
+own test, and out rises in 74 ns, which meets the rise time row with room. The lower g_m costs series noise (see the
+ENC attempts).
+
+Leaky operating points sit more than 60 mV from ref
+---------------------------------------------------
+
+With 0.5 nA of leakage T1 carries 1.5 of its 2 nA tail, so x settles n·V_T·ln 3 away from
+ref: 56 mV at tt with n near 2 for these thick-oxide devices. Under mismatch seven of ten
+samples then crossed the 60 mV bound that guards the benches against a false operating
+point. The leakage bench now holds its operating points without leakage to 60 mV and those
+with leakage to 150 mV, past which x would have left the pair's range.
+
+ENC at ff_hot
+-------------
+
+The enc row misses at ff_hot, where R0 is at its low corner and 70 C. Each attempt is kept
+here with its figure and run.
+
+Attempt 1: the first channel as described above. ``signoff run signoff/channel.toml``,
+schematic: 432.0 e- at tt, 486.6 e- at ff_hot, 394.7 e- at ss_cold. At ff_hot R0 gives
+388.4 e-, the input device and folding sink 178.6 e-, the reset pair 168.4 e-, the follower
+127.2 e-.

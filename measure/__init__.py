@@ -1,0 +1,10 @@
+"""Waveform and spectrum measurements of the awake-charge benches."""
+
+from .errors import MeasurementError
+from .rawfile import read_raw
+from .pulse import Pulse, baseline, measure_pulse
+from .linearity import LineFit, charge_gain
+from .enc import enc_electrons, enc_shares, shaper_weight
+from .loop import phase_margin, tian_loop_gain
+from .startup import settle_time
+from .summary import gain_shift_pct, worst

@@ -1,0 +1,52 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+from common import fail_on_bad_run  # noqa: E402
+from leakage import cases  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+
+
+def write_log(folder, text):
+    (folder / "run.log").write_text(text)
+    return folder
+
+
+def test_clean_log_passes(tmp_path):
+    folder = write_log(tmp_path, "op_x_minus_ref_mv = -0.52\nop_x_minus_ref_mv = 12.0\n")
+    assert fail_on_bad_run(folder)["op_x_minus_ref_mv"] == [-0.52, 12.0]
+
+
+@pytest.mark.parametrize("offsets", [(-70.0, 1.0), (1.0, -70.0)])
+def test_worst_offset_fails_in_either_place(tmp_path, offsets):
+    folder = write_log(tmp_path, "".join(f"op_x_minus_ref_mv = {v}\n" for v in offsets))
+    with pytest.raises(MeasurementError, match="70.0 mV"):
+        fail_on_bad_run(folder)
+
+
+def test_transient_fallback_fails(tmp_path):
+    folder = write_log(tmp_path, "Warning: source stepping failed\nNote: Transient op started\nop_x_minus_ref_mv = 0.1\n")
+    with pytest.raises(MeasurementError, match="fell back"):
+        fail_on_bad_run(folder)
+
+
+def test_missing_offset_or_log_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no ngspice log"):
+        fail_on_bad_run(tmp_path)
+    folder = write_log(tmp_path, "Circuit: channel\n")
+    with pytest.raises(MeasurementError, match="no offset"):
+        fail_on_bad_run(folder)
+
+
+def test_leakage_cases_are_read_from_the_log(tmp_path):
+    folder = write_log(tmp_path, "leakage_offset 0 0.3p -0.5\nleakage_case 1 0 0.3p\n"
+                                 "leakage_offset -0.5n 0.6p 55.2\nleakage_case 6 -0.5n 0.6p\n")
+    files, offsets = cases(folder)
+    assert files[("-0.5n", "0.6p")] == folder / "leakage_6"
+    assert offsets[("0", "0.3p")] == -0.5
+    write_log(tmp_path, "leakage_offset 0 0.3p none\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        cases(folder)
