@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv main test pytest signoff pending clean
+.PHONY: all venv main test pytest signoff pending plots clean
 
 all: main
 
@@ -35,6 +35,12 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# datasheet curves from a fresh linearity run at tt; the PNG is committed
+plots: venv
+	$(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0
+	$(PYTHON) doc/plots.py build/signoff/channel.sim.linearity/spec/linearity/tt \
+		"signoff sim signoff/channel.toml linearity --corner tt, schematic, tt 3.3 V 27 C" doc/linearity_tt.png
 
 clean:
 	rm -rf build spec

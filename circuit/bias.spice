@@ -131,15 +131,16 @@ xoutput vload drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=29.0 
 xccomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=62.45 l=62.45 $ 7.8 pF, dominant pole
 xcload vload vss sky130_fd_pr__cap_mim_m3_1 w=40.00 l=40.00 $ 3.2 pF
 * OTA lines
-* Each line is the reference branch that the OTA's device is scaled from. vbn and vbp
-* carry the whole mirror chain's noise 50 and 20 times into the OTA, where it reads as
-* several nV/rtHz at the input, so each goes through a pseudo-resistor of some GOhm into
-* 10 pF. A poly filter cannot do this: its own noise above the corner falls only as
-* sqrt(4kT/R)/(2 pi f C). The start-up switches bypass the filters while the timer runs.
+* Each line is the reference branch that the OTA's device is scaled from. The sink and
+* load lines carry the whole mirror chain's noise 50 and 20 times into the OTA, where it
+* reads as several nV/rtHz at the input, so vbn, vbp, vcn and the follower's vbf each go
+* through a pseudo-resistor of some GOhm into 10 pF. A poly filter cannot do this: its own
+* noise above the corner falls only as sqrt(4kT/R)/(2 pi f C). The start-up switches
+* bypass the filters while the timer runs.
 xotamirror otamirror otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA from the master
 xotamirror_feed otamirror master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
 xvbn_feed vbn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA
-xvbn_diode vbn_raw vbn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.1 l=3 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ the folding sink at 1/50
+xvbn_diode vbn_raw vbn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.1 l=10 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ the folding sink at 1/50
 xvbn_filter vbn_raw vbn_gate vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of its gate diode's W/L at zero drain bias, about 3 GOhm
 xvbn_gate vbn_gate vbn_gate vbn_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 1 nA diode on the line sets the filter's gate
 xvbn_gate_source vbn_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
@@ -147,7 +148,7 @@ xvbn_gate_cascode vbn_gate pcasc vbn_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w
 xvbn_bypass vbn_raw startup vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
 xvcn_feed vcn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA
-xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, leaves the fold node near 0.39 V
+xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, sets the fold node near 0.69 V, above the folding sink's V_DSAT
 xvcn_filter vcn_raw vcn_gate vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbn
 xvcn_gate vcn_gate vcn_gate vcn_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbn
 xvcn_gate_source vcn_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
@@ -168,10 +169,9 @@ xvcp_diode vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 
 xvcp_feed vcp master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
 xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 * follower line
-* The reference stack is the follower's split-length sink at 1/25, filtered like vbn.
+* The reference diode is the follower's sink at 1/25, filtered like vbn.
 xvbf_feed vbf_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA
-xvbf_top vbf_raw vbf_raw vbf_split vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the sink's cascode at 1/25
-xvbf_bottom vbf_split vbf_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the sink's lower device at 1/25
+xvbf_diode vbf_raw vbf_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ the follower's sink at 1/25
 xvbf_filter vbf_raw vbf_gate vbf vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbn
 xvbf_gate vbf_gate vbf_gate vbf_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbn
 xvbf_gate_source vbf_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit

@@ -7,8 +7,9 @@
 xinput fold in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1500 l=1 nf=16 ad=435 as=435 pd=1509.3 ps=1696.8
 
 * folding sink
-* 200 uA, long and moderately inverted for low noise, saturated above 0.25 V
-xsink fold vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=3 nf=6 ad=43.5 as=43.5 pd=153.5 ps=203.5
+* 200 uA, long and strongly inverted (V_DSAT near 0.42 V), so that its current noise
+* stays below the input device's; the fold node sits near 0.69 V above it
+xsink fold vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=10 nf=6 ad=43.5 as=43.5 pd=153.5 ps=203.5
 
 * folding cascode
 * 40 uA in weak inversion, narrow for little capacitance on fold

@@ -18,7 +18,7 @@ Nonlinearity and tail
    * - Follower gain over the swing, and its slew
      - 0.08
      - 0.02
-     - gain 0.9977 at rest, 0.9956 at full scale, worth about 0.015% FS of INL
+     - gain 0.9969 at rest, 0.9984 at full scale, worth about 0.01% FS of INL
    * - OTA gain over the swing of x
      - 0.03
      - 0.01
@@ -26,15 +26,15 @@ Nonlinearity and tail
    * - Peak factor with amplitude
      - 0.04
      - 0.01
-     - peak factors 0.965 to 0.971, not separated from the OTA's line
+     - peak factors 0.963 to 0.976, not separated from the OTA's line
    * - Scaling mismatch of pairs and nC_F
      - 0.01
      - 0.03
-     - tail 0.017% FS, worst of ten mismatch samples
+     - tail 0.020% FS, worst of ten mismatch samples
    * - Leakage of 0.5 nA
      - 0.01
      - 0.01
-     - gain shift 0.111%
+     - gain shift 0.100%
    * - R0 return, R0 and C0 nonlinearity
      - 0.02
      - 0.02
@@ -42,12 +42,12 @@ Nonlinearity and tail
    * - Total
      - 0.19
      - 0.10
-     - INL 0.126%, tail 0.0065%
+     - INL 0.098%, tail 0.0069%
 
-The residuals of the eight amplitudes bow, from -0.076% FS at 0.075 pC through +0.097% at
-0.375 pC to -0.126% at 0.6 pC, so the channel compresses slightly at full scale. The
-follower's line is well under its budget. The total INL is 0.126% FS at tt and at most
-0.163% FS at ff_cold.
+The residuals of the eight amplitudes bow, from -0.052% FS at 0.075 pC through +0.074% at
+0.375 pC to -0.098% at 0.6 pC, so the channel compresses slightly at full scale. The
+follower's line is well under its budget. The total INL is 0.098% FS at tt and at most
+0.172% FS at ss_hot.
 
 Noise
 -----
@@ -66,9 +66,9 @@ to the square of the whole.
      - Schematic, ff_hot
    * - R0
      - 340
-     - 340.5
+     - 340.3
      - 390
-     - 388.4
+     - 388.2
    * - Reset pair and 1 nA source
      - 211
      - 159.4
@@ -81,36 +81,37 @@ to the square of the whole.
      - 53.3
    * - Input device and folding sink
      - 100
-     - 161.6
+     - 107.3
      - 110
-     - 178.6
+     - 119.2
    * - Rest of the OTA
      - with the above
-     - 52.3
+     - 45.2
      - with the above
-     - 58.7
+     - 51.2
    * - Follower
      - at most 80, with vload and 1/f
-     - 105.8
+     - 73.0
      - at most 80
-     - 127.2
+     - 88.7
    * - vload buffer
      - in the line above
      - 38.6
      - in the line above
-     - 43.3
+     - 43.2
    * - Rest of the bias
      - none
-     - 35.2
+     - 31.7
      - none
-     - 36.5
+     - 32.6
    * - Total
      - 440
-     - 432.0
+     - 406.4
      - 475
-     - 486.6
+     - 457.8
 
-With the 0.5 nA of leakage shot noise added the total is 444.8 e- at tt. The pairs give less
-than the plan's 4q·I, because the cascoded units in weak inversion are quieter than full shot
-noise at their output. The input device reaches 2.9 mS rather than 4 mS (its g_m/I_D tops out
-near 18 /V in this kit), and the folding sink is its largest share, so that line is over.
+With the 0.5 nA of leakage shot noise added the total is 419.9 e- at tt. The pairs give less
+than the plan's 4q·I, because the kit's noise model gives these weak-inversion units less
+than full shot noise. The input device reaches 2.9 mS rather than 4 mS (its g_m/I_D tops out
+near 18 /V in this kit), so its own share is over the plan's; the long folding sink keeps its
+share below the input device's. At ff_hot R0 and the two pairs alone give 426 e-.

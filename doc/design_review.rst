@@ -26,44 +26,48 @@ First review
      - The follower sits in an isolated p-well. Simulation showed that the node gain with
        its parasitics (0.93) and the ballistic deficit (0.90) leave only 0.82 V/pC ahead of
        the follower at tt, so a follower gain of 0.90 would miss at ss. The body is tied to
-       the source instead, for a gain of 0.998 that is flat over the swing.
-     - charge_gain and function rows at every corner (worst 0.753 V/pC at ss_hot); the
+       the source instead, for a gain of 0.997 to 0.998 that is flat over the swing.
+     - charge_gain and function rows at every corner (worst 0.749 V/pC at ss_hot); the
        linearity bench prints each peak factor and the follower's gain at rest and at full
        scale.
    * - R2
      - A body-effect follower bends its gain by 3% over the swing, 0.16 to 0.22% FS of INL.
      - serious
-     - Body on the source: the gain moves from 0.9977 at rest to 0.9956 at full scale.
+     - Body on the source: the gain moves from 0.9969 at rest to 0.9984 at full scale.
      - inl and tail rows at every corner; follower_gain_rest and follower_gain_full_scale.
    * - R3
      - Follower slew on the falling edge at ff with caps low.
      - serious
-     - 100 uA sink (15 V/us into 5 pF and the 1.5 pF well).
-     - inl and rise_time at ff_cold and ff_hot (INL 0.163% FS at ff_cold).
+     - 100 uA sink (13 V/us into 5 pF and the 2.7 pF well).
+     - inl and rise_time at ff_cold and ff_hot (INL 0.147% FS at ff_cold).
    * - R4
      - Start-up judged on out alone passes long before the channel works.
      - serious
      - settle_ms is the latest settling of out (1 mV), x and in (10 mV).
-     - startup row at every corner (worst 23.0 ms at ss_hot); the runs with 0.5 nA of
+     - startup row at every corner (worst 17.5 ms at ss_cold); the runs with 0.5 nA of
        leakage of either sign are not run yet.
    * - R5
      - ENC at ff_hot: R0 at its low corner and hot plus both pairs give about 450 e-.
      - serious
      - Each block's share is printed at every corner; attempts are recorded in the design
        failure notes.
-     - enc row, 486.6 e- at ff_hot, pending. Shares at ff_hot: R0 388, input device and
-       folding sink 179, reset pair 168, follower 127.
+     - enc row, 457.8 e- at ff_hot after three attempts, pending. Shares at ff_hot: R0
+       388, reset pair 168, input device and folding sink 119, follower 89.
    * - R6
      - Noise of vload and the follower through n·R0.
      - serious
      - vload comes from a flipped voltage follower with an 800 um² input device behind a
-       pseudo-resistor filter; the follower has 1000 um² of gate.
-     - noise bench shares: vload buffer 38.6 e-, follower 105.8 e- at tt.
+       pseudo-resistor filter; the follower has 2000 um² of gate.
+     - noise bench shares: vload buffer 38.6 e-, follower 73.0 e- at tt. Neither meets the
+       plan's 8 nV/rtHz at low frequency: the buffer alone gave 64 nV/rtHz at 100 Hz and
+       10 nV/rtHz at 1 kHz in the bias block's own test, and the follower's 1/f is above it
+       too. Their ENC shares are what counts, and they are in the noise bench.
    * - M1
      - x below the folding cascode's headroom at full scale.
      - major
      - ref about 1.0 V below vdd.
-     - linearity prints x_min_v (1.099 V at tt); crossing runs not run yet.
+     - linearity prints x_min_v (1.099 V at tt, 0.84 V at ss_cold); crossing runs not
+       run yet.
    * - M2
      - A silent transient operating point gives false figures.
      - major
@@ -75,7 +79,7 @@ First review
      - T1's margin in its tail at +0.5 nA under mismatch.
      - major
      - 25 um² units, each its own instance.
-     - leakage_gain_shift_mismatch (0.158% worst of ten samples).
+     - leakage_gain_shift_mismatch (0.141% worst of ten samples).
    * - M4
      - Pile-up of a full-scale and a half-scale pulse within 175 us.
      - major
@@ -90,7 +94,7 @@ First review
      - Peak factor falls with amplitude.
      - major
      - The linearity bench prints every peak factor.
-     - peak factors 0.965 to 0.971 at tt, inl row.
+     - peak factors 0.963 to 0.976 at tt, inl row.
 
 Second review
 -------------
@@ -116,7 +120,8 @@ Second review
      - major
      - Already handled. The fit has only A and tau free, the baseline is held at the
        microsecond before the pulse, and the departure is judged to 30 us after the peak.
-       With T3's drains moved to vdd the tail row reads 0.204% FS at tt and fails.
+       With T3's drains moved to vdd the tail row reads 0.16 to 0.25% FS over the corners
+       (0.200% at tt) and fails.
      - tests/test_pulse.py (pedestal case); the fault scaled_pair_drain_on_supply.
    * - 3
      - ENC from a plain CR-RC^4 on out counts a step where the channel gives a 1 us

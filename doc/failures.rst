@@ -15,7 +15,7 @@ but such a filter's own noise above its corner falls only as sqrt(4kT/R)/(2 pi f
 vbn, vbp, vcn and vbf now each pass through a pseudo-resistor into 10 pF. It is a long narrow
 MOS at zero drain bias whose gate is set by a 1 nA diode of 100 times its W/L on the line, a
 few GOhm by design, and a switch bypasses it while the start-up timer runs. With the real
-follower ENC is 432 e-.
+follower ENC came to 432 e-.
 
 A follower gain of 0.90 missed the charge gain
 ----------------------------------------------
@@ -27,8 +27,8 @@ about 35 ns behind the 1.5 pF well. The channel ahead of the follower also gives
 the plan assumed: 0.93 of the node gain survives the parasitics on node0, and the ballistic
 deficit is 0.90, so 0.82 V/pC reaches the follower at tt. A gain of 0.90 would have put the
 charge gain near 0.74 V/pC at tt and below 0.7225 V/pC at ss. The body is now tied to the
-source in the isolated well: the gain is 0.998, flat to 0.2% over the swing, and the
-charge gain is 0.753 to 0.900 V/pC over the five corners.
+source in the isolated well: the gain is 0.997 to 0.998, flat to 0.15% over the swing, and
+the charge gain is 0.749 to 0.902 V/pC over the five corners.
 
 The p-well diode lost tens of uA to round-off
 ---------------------------------------------
@@ -65,3 +65,22 @@ Attempt 1: the first channel as described above. ``signoff run signoff/channel.t
 schematic: 432.0 e- at tt, 486.6 e- at ff_hot, 394.7 e- at ss_cold. At ff_hot R0 gives
 388.4 e-, the input device and folding sink 178.6 e-, the reset pair 168.4 e-, the follower
 127.2 e-.
+
+Attempt 2: the folding sink lengthened from 3 to 6 um, so that its g_m and 1/f fall while the
+input device's stay, with vbn's diode and vcn's diode lengthened to match; the follower's
+split-length sink replaced by one long, strongly inverted device (160/8 um) and its reference
+diode. ``signoff sim signoff/channel.toml noise --corner ff_hot``, schematic: 467.9 e-, with
+the input device and folding sink at 134.3 e- and the follower at 114.5 e-.
+
+Attempt 3: the folding sink lengthened to 10 um (V_DSAT 0.42 V, the fold node raised to
+0.69 V by a longer vcn diode), and the follower's gate area doubled to 2000 um² (800/2.5 um),
+which adds about 1.2 pF of well to out. ``signoff run signoff/channel.toml``, schematic:
+406.4 e- at tt, 457.8 e- at ff_hot, 371.4 e- at ss_cold. At ff_hot R0 gives 388.2 e-, the
+reset pair 168.4 e-, the input device and folding sink 119.2 e-, the follower 88.7 e-. A
+follower of 4000 um² read 455.3 e- at ff_hot but took the charge gain at ss_hot to 0.742 V/pC,
+too close to its 0.7225 bound to keep.
+
+The row stays pending at 457.8 e-. R0 at 87 kOhm and 70 C with the two pairs gives 426.5 e-
+at ff_hot before any other source, so the OTA, the follower, the vload buffer and the bias
+lines would have to add up to no more than 144 e-, where they give 166 e- now. The power row
+leaves about 26 uA at tt for a larger input device current.

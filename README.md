@@ -15,7 +15,7 @@ awake-charge is one channel of a charge-sensitive preamplifier for segmented ger
  ibias 1 uA --[ bias ]-- nA and uA gate lines, ref, vload (low-noise buffer)
 ```
 
-Positive charge (current into `in`) makes `x` fall by Q/C_F, `node0` fall by about 0.9 V/pC and `out` by about 0.82 V/pC at the typical corner.
+Positive charge (current into `in`) makes `x` fall by Q/C_F, and `node0` and `out` fall by about 0.82 V/pC at the typical corner.
 
 ## Blocks
 
@@ -23,10 +23,10 @@ Each block is one hand-written SPICE subcircuit in `circuit/`, and `channel.spic
 
 | Cell | Ports | Contents | Design current |
 |---|---|---|---|
-| `ota` | in x vdd vss vbp vcp vcn vbn | folded cascode, one PMOS input device (1500/1 um), NMOS folding cascode and sink, cascoded PMOS load | 200 uA |
+| `ota` | in x vdd vss vbp vcp vcn vbn | folded cascode, one PMOS input device (1500/1 um), NMOS folding cascode and long sink, cascoded PMOS load | 200 uA |
 | `core` | in x ref node0 vdd vss nsink ncasc psrc pcasc | T1 to T4, tails, sources, C_F and nC_F, every unit its own instance (W = L = 5 um) | 33 nA |
 | `load` | node0 vload vss | R0 (res_high_po, 100 kOhm) and C0 (cap_mim_m3_1, 5 pF) | none |
-| `follower` | node0 out vdd vss vbf | NMOS follower in an isolated p-well with its body on its source, split-length 100 uA sink | 100 uA |
+| `follower` | node0 out vdd vss vbf | NMOS follower (2000 um² of gate) in an isolated p-well with its body on its source, long 100 uA sink | 100 uA |
 | `bias` | ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc ref vload vload_sense | master mirror, nA chain, OTA and follower lines behind pseudo-resistor filters, `ref`, flipped-voltage-follower `vload` buffer | 60 uA |
 
 The bias cell has one port more than the plan's block table. `vload_sense` is the vload buffer's sense input, joined to `vload` at R0 in the channel. This Kelvin connection lets the stability bench open the buffer's loop between the two nets.
@@ -37,20 +37,24 @@ All figures are from `signoff run signoff/channel.toml` on the schematic (transi
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| function_typical, pulse height for 0.3 pC | 216.75 to 293.25 mV | 248.0 mV | function |
-| power | at most 1.3 mW | 1.198 mW | function |
+| function_typical, pulse height for 0.3 pC | 216.75 to 293.25 mV | 247.7 mV | function |
+| power | at most 1.3 mW | 1.213 mW | function |
 | charge_gain | 0.7225 to 0.9775 V/pC | 0.824 V/pC | linearity |
-| inl | at most 0.2% FS | 0.126% FS | linearity |
-| tail | at most 0.1% FS | 0.0065% FS | linearity |
-| tail_mismatch, worst of 10 samples | at most 0.1% FS | 0.017% FS | linearity |
-| rise_time | at most 250 ns | 74.3 ns | linearity |
-| leakage_gain_shift | at most 1% | 0.111% | leakage |
-| leakage_gain_shift_mismatch, worst of 10 samples | at most 1% | 0.158% | leakage |
-| enc | at most 450 e- rms | 432.0 e- rms | noise |
+| inl | at most 0.2% FS | 0.098% FS | linearity |
+| tail | at most 0.1% FS | 0.0069% FS | linearity |
+| tail_mismatch, worst of 10 samples | at most 0.1% FS | 0.020% FS | linearity |
+| rise_time | at most 250 ns | 72.7 ns | linearity |
+| leakage_gain_shift | at most 1% | 0.100% | leakage |
+| leakage_gain_shift_mismatch, worst of 10 samples | at most 1% | 0.141% | leakage |
+| enc | at most 450 e- rms | 406.4 e- rms | noise |
 | stability, worst loop | at least 60 deg | 71.7 deg | stability |
-| startup | at most 50 ms | 16.7 ms | startup |
+| startup | at most 50 ms | 16.5 ms | startup |
 
-Every row but `enc` also holds at the four other corners of the sign-off (ss_cold, ss_hot at 3.0 V, ff_cold, ff_hot at 3.6 V). The `enc` row misses at ff_hot with 486.6 e- and stands in `signoff/pending`, together with every part not built yet: the drawn core, the Verilog-A model and its rows, the layout fault, the second circuit fault, the datasheet and the controlled fast reset.
+![Pulses at out and INL residuals at tt](doc/linearity_tt.png)
+
+The plot comes from the linearity bench of the same run (`make plots` makes it again from a fresh run).
+
+Every row but `enc` also holds at the four other corners of the sign-off (ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), in the same run. Over the five corners the charge gain spans 0.749 (ss_hot) to 0.902 V/pC (ff_cold), the INL reaches 0.172% FS (ss_hot) and the tail 0.040% FS (ss_cold). The `enc` row misses at ff_hot with 457.8 e- and stands in `signoff/pending`, together with every part not built yet: the drawn core, the Verilog-A model and its rows, the layout fault, the second circuit fault, the datasheet and the controlled fast reset.
 
 ## Setting up and testing
 
