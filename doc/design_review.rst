@@ -44,8 +44,10 @@ First review
      - Start-up judged on out alone passes long before the channel works.
      - serious
      - settle_ms is the latest settling of out (1 mV), x and in (10 mV).
-     - startup row at every corner (worst 17.5 ms at ss_cold); the runs with 0.5 nA of
-       leakage of either sign are not run yet.
+     - startup row at every corner (worst 17.5 ms at ss_cold). Run once outside CI, with
+       ``signoff sim signoff/channel.toml startup`` on a copy whose detector leaks: -0.5 nA
+       gives 28.0 to 35.1 ms over the five corners (worst ss_cold), +0.5 nA gives 11.4 ms at
+       tt, schematic.
    * - R5
      - ENC at ff_hot: R0 at its low corner and hot plus both pairs give about 450 e-.
      - serious
@@ -89,7 +91,8 @@ First review
      - CI time on two cores.
      - major
      - The nine charges of a linearity run share one ngspice process.
-     - times in the README.
+     - ``.ci/run`` in a clean clone took 246 s on eight cores and 688 s on two; one
+       linearity run at tt takes 41 s.
    * - M6
      - Peak factor falls with amplitude.
      - major

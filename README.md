@@ -74,7 +74,7 @@ Wall times on this machine:
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
 | one linearity run at tt (`signoff sim signoff/channel.toml linearity --corner tt --samples 0`) | 41 s | 42 s |
-| the whole CI (`.ci/run` in a clean clone) | see below | see below |
+| the whole CI (`.ci/run` in a clean clone with an empty HOME) | 246 s | 688 s |
 
 ## Layout of the project
 
