@@ -9,22 +9,22 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_real_plot():
-    plot = read_raw(CASES / "transient.raw")[0]
+    plot = read_raw(CASES / "transient_raw.txt")[0]
     assert plot["__plot__"] == "Transient Analysis"
     assert np.allclose(plot["time"], [0.0, 1e-9, 2e-9])
     assert np.allclose(plot["v(out)"], [1.5, 1.25, -0.5])
 
 
 def test_complex_plot():
-    plot = read_raw(CASES / "ac.raw")[0]
+    plot = read_raw(CASES / "ac_raw.txt")[0]
     assert np.allclose(plot["v(x)"], [3 - 4j, 0.5 + 2j])
     assert np.allclose(np.abs(plot["v(x)"][0]), 5.0)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("truncated.raw", "ends inside point"),
-    ("garbled.raw", "garbled values"),
-    ("missing.raw", "no such raw file"),
+    ("truncated_raw.txt", "ends inside point"),
+    ("garbled_raw.txt", "garbled values"),
+    ("missing_raw.txt", "no such raw file"),
 ])
 def test_bad_files_name_themselves(name, message):
     with pytest.raises(MeasurementError, match=message) as error:
