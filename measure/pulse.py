@@ -27,8 +27,6 @@ class Pulse:
     tail_error: float
 
 
-
-
 def baseline(time, value, t_pulse, name="waveform"):
     """Time average over the microsecond before t_pulse."""
     time, value = checked_series(time, value, name)
