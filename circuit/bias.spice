@@ -141,7 +141,7 @@ xotamirror otamirror otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=
 xotamirror_feed otamirror master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
 xvbn_feed vbn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA
 xvbn_diode vbn_raw vbn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.1 l=10 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ the folding sink at 1/50
-xvbn_filter vbn_raw vbn_gate vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of its gate diode's W/L at zero drain bias, about 3 GOhm
+xvbn_filter vbn_raw vbn_gate vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of its gate diode's W/L at zero drain bias, a few GOhm by design
 xvbn_gate vbn_gate vbn_gate vbn_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 1 nA diode on the line sets the filter's gate
 xvbn_gate_source vbn_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
 xvbn_gate_cascode vbn_gate pcasc vbn_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit

@@ -2,8 +2,8 @@
 .subckt follower node0 out vdd vss vbf
 
 * follower device
-* 2000 um2 of gate, because its 1/f noise reaches the input through n R0 and is the largest
-* share after R0 and the pairs. The body is tied to the source in its own p-well: with the
+* 2000 um2 of gate, because its 1/f noise reaches the input through n R0; at 1000 um2 it
+* was the largest single share after R0 and the pairs. The body is tied to the source in its own p-well: with the
 * body on vss the kit's body effect (k1 = 0.883) costs a quarter of the gain and bends it by
 * 3% over the swing, while here the gain is near 0.998 and flat.
 xfollow vdd node0 out out sky130_fd_pr__nfet_g5v0d10v5 w=800 l=2.5 nf=16 ad=116 as=130.5 pd=804.6 ps=905.2

@@ -39,7 +39,8 @@ First review
      - Follower slew on the falling edge at ff with caps low.
      - serious
      - 100 uA sink (13 V/us into 5 pF and the 2.7 pF well).
-     - inl and rise_time at ff_cold and ff_hot (INL 0.147% FS at ff_cold).
+     - inl and rise_time at ff_cold and ff_hot (INL 0.147% FS at ff_cold). In the same
+       run the steepest fall of out, at 0.6 pC, is 8.1 V/us at ff_cold.
    * - R4
      - Start-up judged on out alone passes long before the channel works.
      - serious

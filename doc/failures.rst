@@ -77,8 +77,9 @@ Attempt 3: the folding sink lengthened to 10 um (V_DSAT 0.42 V, the fold node ra
 which adds about 1.2 pF of well to out. ``signoff run signoff/channel.toml``, schematic:
 406.4 e- at tt, 457.8 e- at ff_hot, 371.4 e- at ss_cold. At ff_hot R0 gives 388.2 e-, the
 reset pair 168.4 e-, the input device and folding sink 119.2 e-, the follower 88.7 e-. A
-follower of 4000 um² read 455.3 e- at ff_hot but took the charge gain at ss_hot to 0.742 V/pC,
-too close to its 0.7225 bound to keep.
+follower of 4000 um² read 455.3 e- at ff_hot but took the charge gain at ss_hot to 0.742 V/pC
+(``signoff sim`` of the noise and linearity benches at those corners, schematic), too close to
+its 0.7225 bound to keep.
 
 The row stays pending at 457.8 e-. R0 at 87 kOhm and 70 C with the two pairs gives 426.5 e-
 at ff_hot before any other source, so the OTA, the follower, the vload buffer and the bias
