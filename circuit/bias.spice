@@ -1,5 +1,5 @@
 * bias: nA mirror chain, ref and vload
-.subckt bias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc ref vload vload_sense
+.subckt bias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense
 * master
 xmaster master master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA, 50 nA per um at L=2
 xmastertop ibias ibias master vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same density, ibias becomes a cascode line
@@ -101,10 +101,15 @@ xcnsink nsink vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, pole near 10 kHz
 xcncasc ncasc vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xcpsrc psrc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, pole near 10 kHz
 xcpcasc pcasc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-* ref
+* ref and the drain cascode line
+* Both hang from vdd on one poly string, because x's upper bound (the OTA's PMOS load) follows
+* vdd. A low-resistance corner comes with low capacitors, where x swings furthest, and then
+* lifts ref and gives x more room.
 xrefsink ref master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.8 uA
-xref ref ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input device's density, 80 nA per um at L=1
+xrefupper vdd drain_cascode vss sky130_fd_pr__res_high_po w=0.35 l=620 $ 0.53 V
+xreflower drain_cascode ref vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.25 V, T1's drain about 0.2 V above its tail
 xcref ref vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xcdrain drain_cascode vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 * vload reference
 xrtop vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.55 V at 2 uA
 xreplica raw raw tap vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower's density, cancels its V_SG

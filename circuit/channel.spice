@@ -2,10 +2,10 @@
 .subckt channel in out ibias vdd vss
 
 xota in x vdd vss vbp vcp vcn vbn ota
-xcore in x ref node0 vdd vss nsink ncasc psrc pcasc core
+xcore in x ref node0 vdd vss nsink ncasc psrc pcasc drain_cascode core
 xload node0 vload vss load
 xfollower node0 out vdd vss vbf follower
-xbias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc ref vload vload bias
+xbias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload bias
 
 * estimated wire loads
 * These stay here, not in the core, so that they remain when the core's layout replaces its

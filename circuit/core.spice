@@ -1,13 +1,17 @@
 * core: reset pair and its n = 10 copy, from unit devices
-.subckt core in x ref node0 vdd vss nsink ncasc psrc pcasc
+.subckt core in x ref node0 vdd vss nsink ncasc psrc pcasc drain_cascode
 
 * Every unit is its own instance so that each draws its own mismatch; W=5 L=5 gives the
 * 25 um2 of gate that keeps T1 inside its tail at 0.5 nA of leakage. All units run near 1 nA,
 * deep in weak inversion, so the two pairs track in g_m whatever the swing of x.
 
 * reset pair, T1 on ref and T2 on x
-xreset_ref in ref reset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreset_ref reset_drain ref reset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xreset_x vdd x reset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* drain cascode of T1
+* T1's and T3's drains sit at one voltage below their cascodes, whatever in and node0 do.
+xreset_cascode in drain_cascode reset_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * reset tail, 2 nA
 xreset_tail_cascode_1 reset_tail ncasc reset_tail_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -20,19 +24,20 @@ xreset_source reset_source_1 psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 a
 xreset_source_cascode in pcasc reset_source_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * feedback capacitor C_F, 0.5 pF
-xfeedback x in sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* The bottom plate (second terminal) goes on x, away from in and node0.
+xfeedback in x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * scaled pair, T3 on ref and T4 on x, ten units each
-xscaled_ref_1 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_2 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_3 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_4 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_5 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_6 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_7 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_8 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_9 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_ref_10 node0 ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_1 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_2 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_3 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_4 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_5 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_6 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_7 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_8 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_9 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_ref_10 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xscaled_x_1 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xscaled_x_2 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xscaled_x_3 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -43,6 +48,18 @@ xscaled_x_7 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 a
 xscaled_x_8 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xscaled_x_9 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xscaled_x_10 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* drain cascodes of T3, one a unit
+xscaled_cascode_1 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_2 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_3 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_4 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_5 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_6 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_7 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_8 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_9 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_10 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * scaled tail, 20 nA
 xscaled_tail_cascode_1 scaled_tail ncasc scaled_tail_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -109,15 +126,15 @@ xscaled_source_10 scaled_source_10 psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5
 xscaled_source_cascode_10 node0 pcasc scaled_source_10 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cross capacitor nC_F, ten C_F units
-xcross_1 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_2 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_3 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_4 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_5 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_6 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_7 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_8 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_9 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_10 x node0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_1 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_2 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_3 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_4 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_5 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_6 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_7 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_8 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_9 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcross_10 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 .ends core
