@@ -3,9 +3,12 @@
 import numpy as np
 
 from common import fail_on_bad_run, load_transient, report, run_folder
-from measure import MeasurementError, charge_gain, measure_pulse, worst
+from measure import MeasurementError, charge_gain, fitted_height, measure_pulse, settled_step, worst
+from measure.pulse import FIT_START
 
 START = 2e-6
+# the detector's trapezoid is 24 ns long
+CENTRE = START + 12e-9
 CHARGES = ["0.03p", "0.075p", "0.15p", "0.225p", "0.3p", "0.375p", "0.45p", "0.525p", "0.6p"]
 FULL_CHARGE = 0.6
 
@@ -41,9 +44,15 @@ def main():
     full = waves["0.6p"]
     report("x_min_v", float(np.min(full["v(xchannel.x)"])))
     node0 = {q: measure_pulse(w["time"], w["v(xchannel.node0)"], START, name=f"node0 at {q}C", judge_end=5e-6)
-             for q, w in waves.items() if q in ("0.03p", "0.525p", "0.6p")}
+             for q, w in waves.items() if q in ("0.03p", "0.3p", "0.525p", "0.6p")}
     report("node0_swing_v", node0["0.6p"].amplitude)
     report("node0_min_v", float(np.min(full["v(xchannel.node0)"])))
+
+    # steps behind the charge gain at 0.3 pC
+    middle = waves["0.3p"]
+    report("node0_step_v_per_pc", fitted_height(node0["0.3p"], CENTRE, "node0 at 0.3pC") / picocoulomb("0.3p"))
+    x_step = settled_step(middle["time"], middle["v(xchannel.x)"], START, pulses["0.3p"].t_peak + FIT_START, "x at 0.3pC")
+    report("x_swing_v_per_pc", x_step / picocoulomb("0.3p"))
 
     # follower gain from the pulse heights: smallest pulse, and the slope at full scale
     if node0["0.6p"].amplitude <= node0["0.525p"].amplitude:

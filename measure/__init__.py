@@ -2,7 +2,7 @@
 
 from .errors import MeasurementError
 from .rawfile import read_raw
-from .pulse import Pulse, baseline, measure_pulse
+from .pulse import Pulse, baseline, fitted_height, measure_pulse, settled_step
 from .linearity import LineFit, charge_gain
 from .enc import enc_electrons, enc_shares, shaper_weight
 from .loop import phase_margin, tian_loop_gain

@@ -104,3 +104,20 @@ def measure_pulse(time, value, t_pulse, full_scale=None, name="waveform", fit_en
         peak_factor=amplitude / float(fit_amplitude),
         tail_error=float(tail),
     )
+
+
+def fitted_height(pulse, t, name="pulse"):
+    """Height of the pulse's fitted exponential at t, on or before its peak."""
+    t = float(t)
+    if not np.isfinite(t) or t > pulse.t_peak:
+        raise MeasurementError(f"{name}: {t!r} s is not on or before the peak at {pulse.t_peak:.4g} s")
+    return float(pulse.fit_amplitude * np.exp((pulse.t_peak - t) / pulse.decay))
+
+
+def settled_step(time, value, t_pulse, t_at, name="waveform"):
+    """Baseline before t_pulse minus the value at t_at."""
+    time, value = checked_series(time, value, name)
+    t_at = float(t_at)
+    if not (np.isfinite(t_at) and t_pulse < t_at <= time[-1]):
+        raise MeasurementError(f"{name}: {t_at!r} s is not inside the record after the pulse")
+    return baseline(time, value, t_pulse, name) - float(np.interp(t_at, time, value))

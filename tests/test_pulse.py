@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasurementError, baseline, measure_pulse
+from measure import MeasurementError, baseline, fitted_height, measure_pulse, settled_step
 
 T_PULSE = 2e-6
 RAMP = 100e-9
@@ -80,3 +80,40 @@ def test_garbled_samples_are_refused():
     time, value = ramp_pulse(0.3)
     with pytest.raises(MeasurementError, match="increase"):
         measure_pulse(time[::-1], value, T_PULSE)
+
+
+def test_fit_extrapolates_back_to_the_charge():
+    # the exponential starts at the end of the 100 ns ramp, so at the ramp's start it reads A e^0.1
+    pulse = measure_pulse(*ramp_pulse(0.3), T_PULSE)
+    assert fitted_height(pulse, T_PULSE) == pytest.approx(0.3 * np.exp(RAMP / DECAY), rel=2e-3)
+    assert fitted_height(pulse, pulse.t_peak) == pytest.approx(pulse.fit_amplitude, rel=1e-12)
+    double = measure_pulse(*ramp_pulse(0.6), T_PULSE)
+    assert fitted_height(double, T_PULSE) / fitted_height(pulse, T_PULSE) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_fit_is_not_read_after_the_peak():
+    pulse = measure_pulse(*ramp_pulse(0.3), T_PULSE)
+    with pytest.raises(MeasurementError, match="before the peak"):
+        fitted_height(pulse, pulse.t_peak + 1e-6)
+    with pytest.raises(MeasurementError, match="before the peak"):
+        fitted_height(pulse, float("nan"))
+
+
+def test_settled_step_known_answer_and_sign():
+    time, value = ramp_pulse(0.3)
+    at = T_PULSE + RAMP + 0.5e-6
+    assert settled_step(time, value, T_PULSE, at) == pytest.approx(0.3 * np.exp(-0.5), rel=1e-3)
+    assert settled_step(*ramp_pulse(0.6), T_PULSE, at) == pytest.approx(0.6 * np.exp(-0.5), rel=1e-3)
+    # a rising step reads negative
+    assert settled_step(time, 2 * LEVEL - value, T_PULSE, at) == pytest.approx(-0.3 * np.exp(-0.5), rel=1e-3)
+
+
+def test_settled_step_refuses_bad_input():
+    time, value = ramp_pulse(0.3)
+    with pytest.raises(MeasurementError, match="inside the record"):
+        settled_step(time, value, T_PULSE, time[-1] + 1e-6)
+    with pytest.raises(MeasurementError, match="inside the record"):
+        settled_step(time, value, T_PULSE, T_PULSE - 1e-7)
+    value[100] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        settled_step(time, value, T_PULSE, T_PULSE + 1e-6)
