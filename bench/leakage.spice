@@ -10,7 +10,7 @@ xchannel in out ibias vdd 0 channel
 cadc out 0 5p
 
 .nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
-.save v(out) v(xchannel.x) v(xchannel.ref)
+.save v(out) v(in) v(xchannel.x) v(xchannel.ref) v(xchannel.node0) v(xchannel.xcore.scaled_drain) v(xchannel.xcore.reset_drain)
 
 .control
 set filetype=ascii
@@ -23,6 +23,10 @@ foreach i 0 0.5n -0.5n
     op
     let x_minus_ref_mv = 1000*(v(xchannel.x)-v(xchannel.ref))
     echo leakage_offset $i $q $&x_minus_ref_mv
+    let node0_minus_in_mv = 1000*(v(xchannel.node0)-v(in))
+    let drain_difference_mv = 1000*(v(xchannel.xcore.scaled_drain)-v(xchannel.xcore.reset_drain))
+    let r0_current_na = 1e9*@r.xchannel.xload.xr0.rbody[i]
+    echo leakage_point $i $q $&node0_minus_in_mv $&drain_difference_mv $&r0_current_na
     tran 2n 8u 0 10n
     let case = case + 1
     echo leakage_case $&case $i $q

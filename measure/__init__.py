@@ -7,4 +7,4 @@ from .linearity import LineFit, charge_gain
 from .enc import enc_electrons, enc_shares, shaper_weight
 from .loop import phase_margin, tian_loop_gain
 from .startup import settle_time
-from .summary import gain_shift_pct, worst
+from .summary import gain_shift_pct, scaled_ratio_error_pct, worst

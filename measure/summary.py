@@ -26,3 +26,16 @@ def gain_shift_pct(reference, shifted):
             raise MeasurementError(f"gain shift: amplitude {base!r} at charge {charge!r} is not positive")
         ratios.extend(abs(a / base - 1.0) for a in np.atleast_1d(amplitudes))
     return 100.0 * worst(ratios, "gain shift")
+
+
+def scaled_ratio_error_pct(load_change, reset_change, scale):
+    """Change of the scaled branch's current over scale times the reset branch's, less one, in percent."""
+    try:
+        values = np.array([load_change, reset_change, scale], dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("scaled ratio: current changes and scale must be numbers") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("scaled ratio: non-finite current change or scale")
+    if reset_change == 0 or not scale > 0:
+        raise MeasurementError("scaled ratio: the reset branch's change must be non-zero and the scale positive")
+    return 100.0 * (load_change / (scale * reset_change) - 1.0)

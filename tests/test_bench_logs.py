@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 from common import fail_on_bad_run  # noqa: E402
-from leakage import cases  # noqa: E402
+from leakage import cases, nanoamperes, points  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 
@@ -50,3 +50,25 @@ def test_leakage_cases_are_read_from_the_log(tmp_path):
     write_log(tmp_path, "leakage_offset 0 0.3p none\n")
     with pytest.raises(MeasurementError, match="garbled"):
         cases(folder)
+
+
+def test_leakage_points_are_read_by_name(tmp_path):
+    folder = write_log(tmp_path, "leakage_point 0 0.3p 481.869 0.384719 -0.0121161\n"
+                                 "leakage_point 0.5n 0.3p 481.367 0.377704 -5.01196\n")
+    found = points(folder)
+    assert found[("0", "0.3p")] == {"node0_minus_in_mv": 481.869, "drain_difference_mv": 0.384719,
+                                    "r0_current_na": -0.0121161}
+    assert found[("0.5n", "0.3p")]["r0_current_na"] == -5.01196
+
+
+@pytest.mark.parametrize("line", ["leakage_point 0 0.3p 481.9 0.38\n", "leakage_point 0 0.3p 481.9 0.38 nan-ish\n"])
+def test_garbled_leakage_point_fails(tmp_path, line):
+    with pytest.raises(MeasurementError, match="garbled"):
+        points(write_log(tmp_path, line))
+
+
+def test_leakage_values_in_nanoamperes():
+    assert nanoamperes("0.5n") == 0.5
+    assert nanoamperes("-0.5n") == -0.5
+    with pytest.raises(MeasurementError, match="nA"):
+        nanoamperes("0.5p")

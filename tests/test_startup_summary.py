@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasurementError, gain_shift_pct, settle_time, worst
+from measure import MeasurementError, gain_shift_pct, scaled_ratio_error_pct, settle_time, worst
 
 TIME = np.linspace(0, 80e-3, 80001)
 
@@ -50,3 +50,24 @@ def test_gain_shift_refuses_missing_reference():
         gain_shift_pct({0.3: 0.25}, {0.6: [0.5]})
     with pytest.raises(MeasurementError):
         gain_shift_pct({0.3: 0.0}, {0.3: [0.5]})
+
+
+def test_scaled_ratio_known_answer():
+    assert scaled_ratio_error_pct(5.0, 0.5, 10) == pytest.approx(0.0, abs=1e-12)
+    assert scaled_ratio_error_pct(5.05, 0.5, 10) == pytest.approx(1.0, rel=1e-9)
+    assert scaled_ratio_error_pct(-5.0, -0.5, 10) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_scaled_ratio_catches_half_scale_and_swapped_sign():
+    assert scaled_ratio_error_pct(2.5, 0.5, 10) == pytest.approx(-50.0, rel=1e-9)
+    assert scaled_ratio_error_pct(5.0, 0.5, 5) == pytest.approx(100.0, rel=1e-9)
+    assert scaled_ratio_error_pct(-5.0, 0.5, 10) == pytest.approx(-200.0, rel=1e-9)
+
+
+def test_scaled_ratio_refuses_bad_input():
+    with pytest.raises(MeasurementError, match="non-zero"):
+        scaled_ratio_error_pct(5.0, 0.0, 10)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        scaled_ratio_error_pct(float("nan"), 0.5, 10)
+    with pytest.raises(MeasurementError):
+        scaled_ratio_error_pct("5 nA", 0.5, 10)
