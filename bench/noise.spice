@@ -9,15 +9,49 @@ isignal 0 in dc 0 ac 1
 xchannel in out ibias vdd 0 channel
 cadc out 0 5p
 
+* shot-noise reference units, apart from the channel
+* Each unit mirrors 1 nA from a diode unit whose gate holds 1 uF, so that above a few
+* mHz only the measured unit's own noise reaches its drain. The drain source's current is
+* read out as a voltage across 1 Ohm.
+vunit_supply unit_supply 0 {vdd}
+iunit_nfet 0 unit_nfet_gate dc 1n ac 1
+xunit_nfet_diode unit_nfet_gate unit_nfet_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cunit_nfet unit_nfet_gate 0 1u
+xunit_nfet unit_nfet_drain unit_nfet_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vunit_nfet_drain unit_nfet_drain 0 dc 1
+hunit_nfet unit_nfet_sense 0 vunit_nfet_drain 1
+iunit_pfet unit_pfet_gate 0 dc 1n ac 1
+xunit_pfet_diode unit_pfet_gate unit_pfet_gate unit_supply unit_supply sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cunit_pfet unit_pfet_gate unit_supply 1u
+xunit_pfet unit_pfet_drain unit_pfet_gate unit_supply unit_supply sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vunit_pfet_drain unit_pfet_drain 0 dc {vdd-1}
+hunit_pfet unit_pfet_sense 0 vunit_pfet_drain 1
+
 .nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
 
 .control
 op
 let op_x_minus_ref_mv = 1000*(v(xchannel.x)-v(xchannel.ref))
 print op_x_minus_ref_mv
+let unit_nfet_na = -1e9*i(vunit_nfet_drain)
+let unit_pfet_na = 1e9*i(vunit_pfet_drain)
+print unit_nfet_na
+print unit_pfet_na
+set filetype=ascii
 noise v(out) isignal dec 40 100 100meg 1
 setplot noise1
-set filetype=ascii
 write noise.raw
+
+* shot-noise units
+* Each analysis starts from reset, because a second .noise straight after the first
+* did not converge.
+reset
+noise v(unit_nfet_sense) iunit_nfet dec 40 100 100meg 1
+setplot noise3
+write unit_nfet.raw onoise_spectrum
+reset
+noise v(unit_pfet_sense) iunit_pfet dec 40 100 100meg 1
+setplot noise5
+write unit_pfet.raw onoise_spectrum
 .endc
 .end

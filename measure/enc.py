@@ -42,3 +42,29 @@ def enc_electrons(frequency, current_density, shaping=1e-6, low_edge=LOW_EDGE, n
 def enc_shares(frequency, densities, shaping=1e-6, low_edge=LOW_EDGE):
     """ENC of each named spectrum; their squares add up to the square of the whole."""
     return {key: enc_electrons(frequency, value, shaping, low_edge, name=key) for key, value in densities.items()}
+
+
+def shot_noise_ratio(frequency, density, current, shaping=1e-6, low_edge=LOW_EDGE, name="unit"):
+    """A device's current noise over the shot noise 2qI of its current, both weighted as in the ENC."""
+    current = float(current)
+    if not (math.isfinite(current) and current > 0):
+        raise MeasurementError(f"{name}: current {current!r} is not positive")
+    frequency, density = _check(frequency, density, name)
+    shot = np.full_like(density, 2.0 * ELECTRON * current)
+    return (enc_electrons(frequency, density, shaping, low_edge, name) /
+            enc_electrons(frequency, shot, shaping, low_edge, name)) ** 2
+
+
+def full_shot_enc(enc, shares, ratios):
+    """ENC with each named share raised from its ratio of shot noise to the full 2qI."""
+    total = float(enc) ** 2
+    for key, share in shares.items():
+        if key not in ratios:
+            raise MeasurementError(f"full shot noise: no shot-noise ratio for {key}")
+        ratio = float(ratios[key])
+        if not (math.isfinite(ratio) and ratio > 0 and math.isfinite(share) and share >= 0):
+            raise MeasurementError(f"full shot noise: share {share!r} or ratio {ratio!r} of {key} is not usable")
+        total += (1.0 / ratio - 1.0) * float(share) ** 2
+    if not (math.isfinite(total) and total >= 0):
+        raise MeasurementError("full shot noise: ENC squared is not a positive number")
+    return math.sqrt(total)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasurementError, enc_electrons, enc_shares
+from measure import MeasurementError, enc_electrons, enc_shares, full_shot_enc, shot_noise_ratio
 from measure.enc import ELECTRON
 
 FREQUENCY = np.logspace(2, 9, 1401)
@@ -49,3 +49,55 @@ def test_bad_spectra_are_refused():
         enc_electrons(FREQUENCY, -density, TAU)
     with pytest.raises(MeasurementError, match="equal"):
         enc_electrons(FREQUENCY, density[:-1], TAU)
+
+
+def test_shot_noise_ratio_of_a_white_unit():
+    current = 1e-9
+    density = np.full_like(FREQUENCY, 0.65 * 2 * ELECTRON * current)
+    assert shot_noise_ratio(FREQUENCY, density, current, TAU) == pytest.approx(0.65, rel=1e-9)
+    assert shot_noise_ratio(FREQUENCY, density, 2 * current, TAU) == pytest.approx(0.325, rel=1e-9)
+    assert shot_noise_ratio(FREQUENCY, 2 * density, current, TAU) == pytest.approx(1.3, rel=1e-9)
+
+
+def test_shot_noise_ratio_weighs_as_the_enc():
+    # noise far above the shaper's band hardly counts, noise inside it counts in full
+    current = 1e-9
+    shot = 2 * ELECTRON * current
+    high = np.where(FREQUENCY > 1e8 / 2, 100 * shot, shot)
+    assert shot_noise_ratio(FREQUENCY, high, current, TAU) == pytest.approx(1.0, rel=1e-3)
+    band = np.where((FREQUENCY > 1e4) & (FREQUENCY < 1e6), 2 * shot, shot)
+    assert shot_noise_ratio(FREQUENCY, band, current, TAU) > 1.5
+
+
+def test_shot_noise_ratio_refuses_bad_input():
+    density = np.full_like(FREQUENCY, 1e-28)
+    for current in (0.0, -1e-9, float("nan")):
+        with pytest.raises(MeasurementError, match="not positive"):
+            shot_noise_ratio(FREQUENCY, density, current, TAU)
+    with pytest.raises(MeasurementError, match="equal"):
+        shot_noise_ratio(FREQUENCY, density[:-1], 1e-9, TAU)
+
+
+def test_full_shot_enc_known_answer():
+    # 200 e- at half of shot noise doubles in power: 400^2 + 200^2
+    assert full_shot_enc(400.0, {"nfet": 200.0}, {"nfet": 0.5}) == pytest.approx(math.hypot(400, 200), rel=1e-12)
+    assert full_shot_enc(400.0, {"nfet": 200.0}, {"nfet": 1.0}) == pytest.approx(400.0, rel=1e-12)
+
+
+def test_full_shot_enc_applies_each_ratio_to_its_own_share():
+    shares = {"nfet": 150.0, "pfet": 90.0}
+    one = full_shot_enc(400.0, shares, {"nfet": 0.65, "pfet": 0.32})
+    other = full_shot_enc(400.0, shares, {"nfet": 0.32, "pfet": 0.65})
+    assert one == pytest.approx(math.sqrt(400**2 + (1 / 0.65 - 1) * 150**2 + (1 / 0.32 - 1) * 90**2), rel=1e-12)
+    assert other == pytest.approx(math.sqrt(400**2 + (1 / 0.32 - 1) * 150**2 + (1 / 0.65 - 1) * 90**2), rel=1e-12)
+    assert other > one
+
+
+def test_full_shot_enc_refuses_bad_input():
+    with pytest.raises(MeasurementError, match="no shot-noise ratio"):
+        full_shot_enc(400.0, {"pfet": 90.0}, {"nfet": 0.65})
+    for ratio in (0.0, -0.5, float("nan")):
+        with pytest.raises(MeasurementError, match="not usable"):
+            full_shot_enc(400.0, {"nfet": 90.0}, {"nfet": ratio})
+    with pytest.raises(MeasurementError, match="not usable"):
+        full_shot_enc(400.0, {"nfet": float("nan")}, {"nfet": 0.65})
