@@ -4,7 +4,12 @@ PYTHON := .venv/bin/python
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv main test pytest signoff pending plots clean
+CROSSING_CORNERS := ss_cold_caps_low ss_hot_caps_low ff_hot_3v0_caps_low ff_hot_3v0_caps_high ff_cold_caps_high
+# the long start-up first, so that the two lanes end together
+CROSSING_BENCHES := startup linearity leakage stability noise function
+SAMPLES := 100
+
+.PHONY: all venv main test pytest signoff pending plots crossings mismatch clean
 
 all: main
 
@@ -41,6 +46,27 @@ plots: venv
 	$(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0
 	$(PYTHON) doc/plots.py build/signoff/channel.sim.linearity/spec/linearity/tt \
 		"signoff sim signoff/channel.toml linearity --corner tt, schematic, tt 3.3 V 27 C" doc/linearity_tt.png
+
+# each bench at each crossing corner, two at a time, outside CI
+crossings: venv
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+		xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim signoff/crossings/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
+			--out build/crossings/$${0}_$$1 > build/crossings/$${0}_$$1.log 2>&1; echo "$$0 at $$1: signoff sim exit $$?"'
+	$(PYTHON) bench/crossings.py summary build/crossings --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES)
+
+# fixed-seed mismatch samples of linearity and leakage at tt, outside CI
+# signoff sim exits 1 when a row is missed, so the summary judges whether every sample ran.
+mismatch: venv
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	for bench in linearity leakage; do \
+		$(SIGNOFF) sim signoff/channel.toml $$bench --corner tt --samples $(SAMPLES) -j 2 \
+			--out build/mismatch/$$bench > build/mismatch/$$bench.log 2>&1; \
+		echo "$$bench: signoff sim exit $$?"; \
+	done
+	$(PYTHON) bench/mismatch.py summary build/mismatch --samples $(SAMPLES)
 
 clean:
 	rm -rf build spec

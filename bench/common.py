@@ -2,18 +2,22 @@
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from measure import MeasurementError, read_raw  # noqa: E402
 
 OFFSET_LIMIT_MV = 60.0
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# signoff's last line names the netlists it simulated
+NETLIST = re.compile(r"^Not a sign-off\. (.+?); runs in ")
 
 
 def run_folder():
@@ -80,3 +84,16 @@ def report(name, value):
     if not np.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def source_commit():
+    """The project's commit, and whether the sources differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise MeasurementError(f"git rev-parse failed: {head.stderr.strip()}")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuit", "bench", "measure", "signoff"],
+                             cwd=ROOT, capture_output=True, text=True)
+    text = f"commit {head.stdout.strip()}"
+    if changed.returncode != 0 or changed.stdout.strip():
+        text += " with uncommitted changes in circuit, bench, measure or signoff"
+    return text
