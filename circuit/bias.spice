@@ -102,18 +102,23 @@ xcncasc ncasc vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xcpsrc psrc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, pole near 10 kHz
 xcpcasc pcasc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 * ref and the drain cascode line
-* Both hang from vdd on one poly string, because x's upper bound (the OTA's PMOS load) follows
-* vdd. A low-resistance corner comes with low capacitors, where x swings furthest, and then
-* lifts ref and gives x more room.
-xrefsink ref master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.8 uA
-xrefupper vdd drain_cascode vss sky130_fd_pr__res_high_po w=0.35 l=620 $ 0.53 V
-xreflower drain_cascode ref vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.25 V, T1's drain about 0.2 V above its tail
+* A divider of like poly resistors from vdd, so that ref keeps its share of the supply at any
+* resistor corner. x's room lies between the folding node (fixed to vss) and the PMOS load
+* (fixed to vdd); at 3.0 V with C_F low it is about 120 mV wide, narrower than the 14% spread of
+* an absolute poly resistance.
+xrefupper vdd drain_cascode vss sky130_fd_pr__res_high_po w=0.35 l=672 $ 0.17 of vdd
+xreflower drain_cascode ref vss sky130_fd_pr__res_high_po w=0.35 l=187 $ 0.047 of vdd, T1's drain about 0.2 V above its tail
+xrefground ref vss vss sky130_fd_pr__res_high_po w=0.35 l=3150 $ 0.785 of vdd, 0.8 uA at 3.0 V
 xcref ref vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xcdrain drain_cascode vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
+
 * vload reference
-xrtop vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.55 V at 2 uA
-xreplica raw raw tap vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower's density, cancels its V_SG
-xtapsink raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA, supply independent
+* A share of vdd, like ref: node0's window runs from T3's cascodes, which follow ref, up to
+* the scaled source, which follows vdd.
+xtapupper vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=240 $ 0.15 of vdd, 2 uA through the divider
+xtaplower tap vss vss sky130_fd_pr__res_high_po w=0.35 l=1360 $ 0.85 of vdd
+xreplica raw raw tap vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower's density, cancels its V_SG
+xtapsink raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 uA, a tenth of the divider's current
 * filter
 xpseudobias pseudogate pseudogate raw raw sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ ten unit fingers at 0.1 nA each, 0.1 V less V_SG than a unit
 xnpseudo pseudogate nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit

@@ -11,7 +11,7 @@ xreset_x vdd x reset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.
 
 * drain cascode of T1
 * T1's and T3's drains sit at one voltage below their cascodes, whatever in and node0 do.
-xreset_cascode in drain_cascode reset_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreset_cascode in drain_cascode reset_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * reset tail, 2 nA
 xreset_tail_cascode_1 reset_tail ncasc reset_tail_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -50,16 +50,16 @@ xscaled_x_9 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 a
 xscaled_x_10 vdd x scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * drain cascodes of T3, one a unit
-xscaled_cascode_1 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_2 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_3 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_4 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_5 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_6 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_7 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_8 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_9 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xscaled_cascode_10 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_1 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_2 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_3 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_4 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_5 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_6 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_7 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_8 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_9 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xscaled_cascode_10 node0 drain_cascode scaled_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * scaled tail, 20 nA
 xscaled_tail_cascode_1 scaled_tail ncasc scaled_tail_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
