@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv main test pytest signoff pending plots clean
+.PHONY: all venv main test pytest signoff pending plots layout layout_png clean
 
 all: main
 
@@ -41,6 +41,10 @@ plots: venv
 	$(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0
 	$(PYTHON) doc/plots.py build/signoff/channel.sim.linearity/spec/linearity/tt \
 		"signoff sim signoff/channel.toml linearity --corner tt, schematic, tt 3.3 V 27 C" doc/linearity_tt.png
+
+# the drawn core: build/layout/core.gds from its Magic script
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
 clean:
 	rm -rf build spec
