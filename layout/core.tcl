@@ -379,7 +379,13 @@ foreach r $gap_rows {
     set xa [expr {[lindex [cap_xy 0 1] 0] + $cap_offset - 1}]
     set xb [expr {[lindex [cap_xy 0 3] 0] + $cap_offset + 1}]
     if {$r == 1} { set xa [expr {$pxg(2) - 0.3}] }
-    rect metal4 $xa [expr {$y - 0.25}] $xb [expr {$y + 0.25}]
+    if {$r == 2 || $r == 3} {
+        # next to C_F only the outer columns join, so that no node0 line runs along in's plate
+        rect metal4 $xa [expr {$y - 0.25}] [expr {$xa + 2}] [expr {$y + 0.25}]
+        rect metal4 [expr {$xb - 2}] [expr {$y - 0.25}] $xb [expr {$y + 0.25}]
+    } else {
+        rect metal4 $xa [expr {$y - 0.25}] $xb [expr {$y + 0.25}]
+    }
 }
 for {set r 1} {$r < 6} {incr r} {
     for {set k 1} {$k < 4} {incr k} {
@@ -403,8 +409,10 @@ via via3 $in_x $yc 0.32
 rect metal4 [expr {$in_x - 0.8}] [expr {$yc - 0.8}] [expr {$in_x + 0.8}] [expr {$yc + 0.8}]
 via via4 $in_x $yc 1.18
 via via4 $c $y 1.18
-rect metal5 [expr {$in_x - 0.8}] [expr {$yc - 0.8}] [expr {$in_x + 0.8}] [expr {$y + 0.8}]
-rect metal5 [expr {$in_x - 0.8}] [expr {$y - 0.8}] [expr {$c + 0.8}] [expr {$y + 0.8}]
+set in_climb $in_x
+rect metal5 [expr {$in_x - 0.8}] [expr {$yc - 0.8}] [expr {$in_climb + 0.8}] [expr {$yc + 0.8}]
+rect metal5 [expr {$in_climb - 0.8}] [expr {$yc - 0.8}] [expr {$in_climb + 0.8}] [expr {$y + 0.8}]
+rect metal5 [expr {$in_climb - 0.8}] [expr {$y - 0.8}] [expr {$c + 0.8}] [expr {$y + 0.8}]
 
 # ports
 label_port in metal2 [expr {$in_x - 3}] $yc 1
