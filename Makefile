@@ -46,5 +46,10 @@ plots: venv
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
+# the core's layout drawing; the PNG is committed
+# The system python3 has the klayout module, the project's virtual environment has not.
+layout_png: layout
+	python3 doc/core_layout.py build/layout/core.gds doc/core_layout.png
+
 clean:
 	rm -rf build spec
