@@ -449,7 +449,7 @@ foreach {group reset scaled} {
 
 # write
 select top cell
-puts [format "core size %.2f x %.2f um" {*}[lmap v [lrange [box values] 2 3] {expr {$v * 0.005}}]]
+puts [format "core size %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
 save core
 gds write core.gds
 quit -noprompt

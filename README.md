@@ -83,6 +83,7 @@ Wall times on this machine:
 | `circuit/` | `channel.spice` and one file per block |
 | `bench/` | one ngspice deck per bench with its post script, the detector and reference fixture |
 | `measure/` | Python measurements: pulse fit, charge gain and INL, ENC weighting, loop gain, settling |
-| `signoff/` | `channel.toml`, the locked `channel.limits.toml`, `pending` |
+| `layout/` | `core.tcl`, the Magic script that draws the matched core (`make layout`) |
+| `signoff/` | `channel.toml`, `core.toml` (the drawn core), the locked limits files, `pending` |
 | `tests/` | pytest of `measure/` and the post scripts, `cases/`, `faults/` (deliberate test bugs as patches) |
-| `doc/` | design review table, error budget, design failure notes |
+| `doc/` | design review table, error budget, design failure notes, the core's layout (`core_layout.rst`) |
