@@ -4,12 +4,13 @@ PYTHON := .venv/bin/python
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-CROSSING_CORNERS := ss_cold_caps_low ss_hot_caps_low ff_hot_3v0_caps_low ff_hot_3v0_caps_high ff_cold_caps_high
+CROSSING_CORNERS := ss_cold_caps_low ss_hot_caps_low ff_hot_3v0_caps_low ff_hot_3v0_caps_high ff_cold_caps_high \
+	ss_hot_res_high_caps_low ff_hot_3v0_res_high_caps_low
 # the long start-up first, so that the two lanes end together
 CROSSING_BENCHES := startup linearity leakage stability noise function
 SAMPLES := 100
 
-.PHONY: all venv main test pytest signoff pending plots crossings mismatch clean
+.PHONY: all venv main test pytest signoff pending plots crossings mismatch layout layout_png clean
 
 all: main
 
@@ -67,6 +68,15 @@ mismatch: venv
 		echo "$$bench: signoff sim exit $$?"; \
 	done
 	$(PYTHON) bench/mismatch.py summary build/mismatch --samples $(SAMPLES)
+
+# the drawn core: build/layout/core.gds from its Magic script
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+# the core's layout drawing; the PNG is committed
+# The system python3 has the klayout module, the project's virtual environment has not.
+layout_png: layout
+	python3 doc/core_layout.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build spec
