@@ -22,7 +22,7 @@ venv: .venv/.installed
 	touch $@
 
 # the main job: the channel's pulse and linearity at the typical corner
-main: venv
+main: venv layout
 	$(SIGNOFF) sim signoff/channel.toml function --corner tt
 	$(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0
 
@@ -30,7 +30,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -49,7 +49,7 @@ plots: venv
 		"signoff sim signoff/channel.toml linearity --corner tt, schematic, tt 3.3 V 27 C" doc/linearity_tt.png
 
 # each bench at each crossing corner, two at a time, outside CI
-crossings: venv
+crossings: venv layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
@@ -59,7 +59,7 @@ crossings: venv
 
 # fixed-seed mismatch samples of linearity and leakage at tt, outside CI
 # signoff sim exits 1 when a row is missed, so the summary judges whether every sample ran.
-mismatch: venv
+mismatch: venv layout
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	for bench in linearity leakage; do \

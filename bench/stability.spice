@@ -11,9 +11,9 @@ xcore in x ref node0 vdd 0 nsink ncasc psrc pcasc drain_cascode core
 xload node0 vload 0 load
 xfollower node0 out vdd 0 vbf follower
 xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense bias
-cwire_in in 0 0.3p
-cwire_x x 0 0.2p
-cwire_node0 node0 0 0.2p
+cwire_in in 0 0.1p
+cwire_x x 0 0.05p
+cwire_node0 node0 0 0.1p
 cadc out 0 5p
 
 * probes: series source with its plus side on the injected node

@@ -7,11 +7,13 @@ xload node0 vload vss load
 xfollower node0 out vdd vss vbf follower
 xbias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload bias
 
-* estimated wire loads
-* These stay here, not in the core, so that they remain when the core's layout replaces its
-* schematic. in runs from the pad to M1, T1 and C_F; x and node0 span the capacitor arrays.
-cwire_in in vss 0.3p
-cwire_x x vss 0.2p
-cwire_node0 node0 vss 0.2p
+* wire loads outside the core
+* The drawn core brings its own extracted capacitance, so these estimate only the wiring
+* between blocks: in from the pad to the input device and on to the core, x from the OTA's
+* output to the core, node0 from the core to C0, R0 and the follower. Each is a few hundred um
+* of metal at about 0.15 fF/um with its vias, rounded up.
+cwire_in in vss 0.1p
+cwire_x x vss 0.05p
+cwire_node0 node0 vss 0.1p
 
 .ends channel

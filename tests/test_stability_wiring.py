@@ -104,8 +104,8 @@ def test_stability_deck_wires_the_channel():
 
 @pytest.mark.parametrize("old, new, changed", [
     ("xcore in x ref node0", "xcore in x node0 ref", "xcore"),
-    ("cwire_x x vss 0.2p", "cwire_x x vss 0.3p", "cwire_x"),
-    ("cwire_node0 node0 vss 0.2p", "cwire_node0 node0 vss 0.2p\ncwire_ref ref vss 0.1p", "cwire_ref"),
+    ("cwire_x x vss 0.05p", "cwire_x x vss 0.3p", "cwire_x"),
+    ("cwire_node0 node0 vss 0.1p", "cwire_node0 node0 vss 0.1p\ncwire_ref ref vss 0.1p", "cwire_ref"),
     ("ref vload vload bias", "ref vload vload_sense bias", "xbias"),
 ])
 def test_a_changed_channel_is_caught(old, new, changed):
@@ -117,8 +117,8 @@ def test_a_changed_channel_is_caught(old, new, changed):
 
 def test_a_changed_stability_deck_is_caught():
     channel, stability = texts()
-    assert "cwire_in in 0 0.3p" in stability
-    found = differences(channel, stability.replace("cwire_in in 0 0.3p", "cwire_in in 0 0.15p"))
+    assert "cwire_in in 0 0.1p" in stability
+    found = differences(channel, stability.replace("cwire_in in 0 0.1p", "cwire_in in 0 0.15p"))
     assert len(found) == 1 and found[0].startswith("cwire_in:")
     found = differences(channel, stability.replace("xfollower node0 out vdd 0 vbf", "xfollower node0 out vdd 0 vbn"))
     assert len(found) == 1 and found[0].startswith("xfollower:")
