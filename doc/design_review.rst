@@ -135,3 +135,64 @@ Second review
        through the simulated transfer function and weights that spectrum, which equals a
        shaper whose zero cancels the channel's pole exactly.
      - noise bench; tests/test_enc.py (coefficients 1.79 and 0.256).
+
+Review of the drain cascodes and the supply-shared ref
+------------------------------------------------------
+
+Two changes to the architecture followed the review of the first cut (C4 and C8 below). T1's
+drain and each T3 unit's drain got a cascode unit on a new gate line, ``drain_cascode``, and
+``ref`` moved from a PMOS diode about 1.0 V below vdd to a poly string about 0.7 V below vdd.
+A reader who had no part in either change took the specification, the plan and the change,
+and worked cases at the worst corners with schematic runs (``signoff sim`` on a copy of the
+configuration with 33 corners, including every process with res and cap set apart). Its
+findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At 3.0 V with the resistors high and the capacitors low, x ran into the folding
+       cascode again: INL 0.448% FS at ss, 70 C (x down to 0.852 V), 0.565% at ff, 70 C and
+       0.200% at tt, 27 C. ref hung 0.83 uA times a poly resistance below vdd, and that drop
+       moved by 14% with the resistor corner, while x's room at that corner is only about
+       120 mV wide. The first cut failed there too (1.85% FS).
+     - serious
+     - ref, ``drain_cascode`` and the vload reference are now shares of vdd from dividers
+       of like resistors, so no resistor corner moves them. At ss, 70 C, 3.0 V, res high and
+       caps low the INL reads 0.136% FS with x down to 1.016 V, and the gain shift 0.099%.
+     - That crossing is a sixth corner of ``signoff/channel.toml``, where every row is
+       judged; ``make crossings`` also runs it at ff, 70 C, 3.0 V.
+   * - D2
+     - Both planted circuit faults no longer applied to the cascoded core, so the faults
+       check failed before simulating anything.
+     - major
+     - The faults were rewritten for the drawn core (see the faults of
+       ``signoff/channel.toml``).
+     - faults check of ``signoff run signoff/channel.toml``.
+   * - D3
+     - The cascodes, drawn as W = L = 5 um units, put their gate capacitance on T1's drain,
+       and their noise rises with frequency there: ENC 409.7 e- at tt and 460.7 e- at
+       ff_hot against 406.4 and 457.8 before.
+     - major
+     - Cascodes of W = 5 um, L = 1 um, with the tap moved to keep T1's drain about 0.2 V
+       above its tail: 405.7 e- at tt and 457.2 e- at ff_hot
+       (``signoff sim signoff/channel.toml noise``, schematic).
+     - noise bench, enc row.
+   * - D4
+     - Stale figures and comments in the README, the review table and the bias cell.
+     - minor
+     - Rewritten with this change's figures.
+     - this document and the README.
+
+Found sound in the same runs, on the change as reviewed (before the fixes of D1 and D3): the drains of T1 and T3 agree within 0.44 mV at
+the five corners and 0.81 mV at the crossings (at most 0.04% of current); the cascodes keep
+at least 0.21 V and T3's at least 0.30 V over 29 corners and both signs of leakage; the scaled
+source keeps 0.24 V; supply ripple reaches out as before, and ref's and drain_cascode's share of
+it is common to both pairs; start-up takes 8.1 to 15.8 ms over 11 corners and 19.9 to 30.3 ms
+with -0.5 nA of leakage, with no latch; the worst phase margin is 71.6 deg.
