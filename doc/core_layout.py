@@ -69,7 +69,7 @@ def main():
     box = top.dbbox()
     note = layout.layer(*NOTE_LAYER)
     shapes = top.shapes(note)
-    nmos = unit_centres(layout, top, "core_nmos_unit")
+    nmos = unit_centres(layout, top, "core_nmos_unit") + unit_centres(layout, top, "core_nmos_short")
     pmos = unit_centres(layout, top, "core_pmos_unit")
     mim = unit_centres(layout, top, "core_mim_unit")
     y_label = min(y for _, y in nmos) - 14

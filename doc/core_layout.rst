@@ -15,8 +15,13 @@ Floorplan
 The core is 98.5 um wide and 219.8 um tall (21,648 um²). The transistors sit in two arrays
 at the bottom and the eleven capacitor units above them.
 
-Every transistor is a W = L = 5 um unit with its own diffusion, so each unit has the
+Every transistor is a W = 5 um unit with its own diffusion, so each unit has the
 schematic's junction areas (ad = as = 1.45 um², pd = ps = 10.58 um) and its own mismatch.
+The units are 5 um long, except the eleven drain cascodes, which are 1 um long to keep
+their gate capacitance off T1's drain. Their column keeps the pitch of the 5 um units, and
+short metal1 bars bring their sources and drains out to where a long unit's strips would
+be. The dummies at the ends of that column are short units as well, so that every drain
+cascode has short neighbours.
 In both transistor arrays a column holds one kind of unit on one gate line, and a row holds
 one chain of units whose facing sources and drains are joined by a metal1 line in the gap.
 The centre row of eleven holds the reset half, and the five rows above and the five below
@@ -138,21 +143,21 @@ each unit of e.
      - Ratio error (%)
    * - tt
      - 1.006
-     - 0.233
+     - 0.261
    * - ss_cold
-     - 0.947
-     - 0.212
+     - 0.948
+     - 0.286
    * - ss_hot
-     - 0.979
-     - 0.191
+     - 0.980
+     - 0.276
    * - ff_cold
-     - 1.043
-     - 0.252
+     - 1.042
+     - 0.223
    * - ff_hot
-     - 1.063
-     - 0.238
+     - 1.062
+     - 0.220
 
-The schematic gives 0.233% at tt as well (``signoff sim signoff/core.toml core_ratio
+The schematic gives 0.261% at tt as well (``signoff sim signoff/core.toml core_ratio
 --corner tt --schematic``), so the error comes from in and node0 resting at different
 voltages, not from the layout.
 
@@ -174,26 +179,26 @@ three signal nets.
      - To vss and vdd
      - Other nets
    * - in
-     - 57.2
+     - 57.7
      - 24.2
-     - 9.9
+     - 10.0
      -
-     - 22.1
-     -
+     - 22.5
+     - 1.1
    * - x
      - 357.3
      -
      - 235.8
      - 24.2
-     - 91.1
-     - 5.7
+     - 91.2
+     - 6.2
    * - node0
-     - 315.1
+     - 318.2
      - 235.8
      -
-     - 9.9
-     - 51.3
-     - 17.1
+     - 10.0
+     - 55.8
+     - 16.6
 
 Most of the plate-to-plate capacitance is Magic's own: it extracts 22.3 fF between the
 plates of a lone generated unit beside the device. The parasitic therefore adds about 24 fF,

@@ -30,6 +30,7 @@ proc label_port {name layer x y index} {
 # schematic's junction areas and draws its own mismatch.
 foreach {cell device params} {
     core_nmos_unit nfet_g5v0d10v5 {w 5 l 5 guard 0}
+    core_nmos_short nfet_g5v0d10v5 {w 5 l 1 guard 0}
     core_pmos_unit pfet_g5v0d10v5 {w 5 l 5 guard 0}
     core_mim_unit cap_mim_m3_1 {w 15.66 l 15.66}
 } {
@@ -37,6 +38,12 @@ foreach {cell device params} {
     box values 0 0 0 0
     sky130::sky130_fd_pr__${device}_draw \
         [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
+    if {$cell eq "core_nmos_short"} {
+        # The short unit's diffusion ends 0.79 um from its centre, out of reach of
+        # the gap lines: bars bring its source and drain out to a 5 um unit's strips.
+        rect metal1 -2.76 -0.25 -0.53 0.25
+        rect metal1 0.53 -0.25 2.76 0.25
+    }
     save $cell
 }
 load core -silent
@@ -77,7 +84,8 @@ set ring 3.79
 proc row_y {j} { global row_y0 py; expr {$row_y0 + $j * $py} }
 
 # place units, dummies on every edge
-# Column -1 and the last column, row -1 and row 11 hold dummies.
+# Column -1 and the last column, row -1 and row 11 hold dummies. The drain cascode
+# column is short units throughout, its dummies too, so that every cascode has short neighbours.
 set centroid [dict create]
 foreach {array cell x0 columns} [list nmos core_nmos_unit $nmos_x0 $nmos_columns \
                                      pmos core_pmos_unit $pmos_x0 $pmos_columns] {
@@ -86,7 +94,7 @@ foreach {array cell x0 columns} [list nmos core_nmos_unit $nmos_x0 $nmos_columns
         for {set j -1} {$j <= $rows} {incr j} {
             set x [expr {$x0 + $i * $px}]
             set y [row_y $j]
-            place $cell $x $y
+            place [expr {$array eq "nmos" && $i == 0 ? "core_nmos_short" : $cell}] $x $y
             if {$i < 0 || $i == $ncol || $j < 0 || $j == $rows} continue
             set group [lindex $columns [expr {2 * $i}]]
             set half [expr {$j == $centre ? "reset" : "scaled"}]

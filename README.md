@@ -24,7 +24,7 @@ Each block is one hand-written SPICE subcircuit in `circuit/`, and `channel.spic
 | Cell | Ports | Contents | Design current |
 |---|---|---|---|
 | `ota` | in x vdd vss vbp vcp vcn vbn | folded cascode, one PMOS input device (1500/1 um), NMOS folding cascode and long sink, cascoded PMOS load | 200 uA |
-| `core` | in x ref node0 vdd vss nsink ncasc psrc pcasc | T1 to T4, tails, sources, C_F and nC_F, every unit its own instance (W = L = 5 um) | 33 nA |
+| `core` | in x ref node0 vdd vss nsink ncasc psrc pcasc drain_cascode | T1 to T4, tails, sources, C_F and nC_F, every unit its own instance (W = 5 um, L = 5 um, drain cascodes L = 1 um) | 33 nA |
 | `load` | node0 vload vss | R0 (res_high_po, 100 kOhm) and C0 (cap_mim_m3_1, 5 pF) | none |
 | `follower` | node0 out vdd vss vbf | NMOS follower (2000 um² of gate) in an isolated p-well with its body on its source, long 100 uA sink | 100 uA |
 | `bias` | ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc ref vload vload_sense | master mirror, nA chain, OTA and follower lines behind pseudo-resistor filters, `ref`, flipped-voltage-follower `vload` buffer | 60 uA |
