@@ -55,6 +55,46 @@ samples then crossed the 60 mV bound that guards the benches against a false ope
 point. The leakage bench now holds its operating points without leakage to 60 mV and those
 with leakage to 150 mV, past which x would have left the pair's range.
 
+x ran out of room at 3.0 V with C_F low
+---------------------------------------
+
+At 3.0 V with the capacitors low, x swings 1.36 V at full scale. With ref taken from a PMOS
+diode about 1.0 V below vdd, x fell to 0.62 V at ss, 0 C, where the folding cascode needs
+x above about 0.8 V, and the INL reached 1.63% FS. The five sign-off corners never showed it,
+because their slow corners carry high capacitors. ref now sits about 0.7 V below vdd. A
+first version hung it from vdd on a poly string carrying a fixed 0.8 uA. That fixed the
+paired corners (INL 0.106% FS at ss, 0 C, 3.0 V, res and cap low) but not res high with caps
+low, where the string's 14% spread moved ref out of x's 120 mV window (INL 0.448% FS at ss,
+70 C). ref, the drain cascode line and the vload reference are now shares of vdd from dividers
+of like resistors, and that crossing reads 0.136% FS (``signoff sim`` of the linearity bench
+at ss_hot_res_high_caps_low, schematic).
+
+Drain cascodes added noise
+--------------------------
+
+The drain cascodes of T1 and T3 were first drawn as W = L = 5 um units like the rest of the
+core. Their gate capacitance sits on T1's drain, where the cascode's noise voltage turns into a
+current that rises with frequency, and the ENC rose by 3 e- (409.7 e- at tt, 460.7 e- at
+ff_hot). At W = 5 um, L = 1 um the ENC is back to 405.7 and 457.2 e-, and the drains still
+agree within 2 mV.
+
+MIM units gained fringe in extraction
+-------------------------------------
+
+Magic's extraction adds about 24 fF between the plates of every 15.66 um MIM unit, above the
+kit's 0.5 pF for its area. With the core extracted C_F became 0.524 pF and nC_F 5.24 pF, and
+the charge gain at ss_hot fell from 0.7498 to 0.7345 V/pC (``signoff sim`` of the linearity
+bench, schematic and then extracted core). The units are now drawn smaller, so that with
+their fringe each makes 0.5 pF.
+
+Planted faults stopped applying
+-------------------------------
+
+Both channel faults were patches to the core's netlist. The cascoded core moved their lines,
+and once the channel simulated the drawn core a netlist patch no longer changed what was
+simulated. The faults now patch blocks that stay schematic, or the layout script with the
+layout rebuilt in the copy.
+
 ENC at ff_hot
 -------------
 
