@@ -24,8 +24,9 @@ xreset_source reset_source_1 psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 a
 xreset_source_cascode in pcasc reset_source_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * feedback capacitor C_F, 0.5 pF
-* The bottom plate (second terminal) goes on x, away from in and node0.
-xfeedback in x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* The bottom plate (second terminal) goes on x, away from in and node0. The unit is
+* drawn at 0.477 pF, so that with the plate fringe that extraction adds it makes 0.5 pF.
+xfeedback in x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
 
 * scaled pair, T3 on ref and T4 on x, ten units each
 xscaled_ref_1 scaled_drain ref scaled_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -126,15 +127,16 @@ xscaled_source_10 scaled_source_10 psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5
 xscaled_source_cascode_10 node0 pcasc scaled_source_10 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cross capacitor nC_F, ten C_F units
-xcross_1 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_2 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_3 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_4 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_5 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_6 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_7 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_8 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_9 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcross_10 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* Each unit is drawn like C_F, so that with its plate fringe it makes 0.5 pF.
+xcross_1 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_2 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_3 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_4 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_5 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_6 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_7 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_8 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_9 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+xcross_10 node0 x sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
 
 .ends core

@@ -12,7 +12,7 @@ the picture below from it with ``doc/core_layout.py``.
 Floorplan
 ---------
 
-The core is 98.5 um wide and 219.8 um tall (21,648 um²). The transistors sit in two arrays
+The core is 98.5 um wide and 219.6 um tall (21,629 um²). The transistors sit in two arrays
 at the bottom and the eleven capacitor units above them.
 
 Every transistor is a W = 5 um unit with its own diffusion, so each unit has the
@@ -46,6 +46,10 @@ hold the scaled half.
      - dummies in columns 1 and 5
      - C_F at the centre
      - ten nC_F units in a cross around C_F, dummies on the edge and in the corners
+
+Every capacitor unit, C_F, nC_F and the dummies alike, is one cell of 15.28 by 15.28 um,
+drawn below 0.5 pF for the reason given under Extracted capacitance. The units sit on an
+18.8 um by 17.3 um pitch.
 
 A row reads node0 (or in), drain cascode, T3 (or T1), tail, tail cascode, sink, vss, sink,
 tail cascode, tail, T4 (or T2), vdd. The PMOS array sits left of the NMOS array, so that in
@@ -113,7 +117,7 @@ Sign-off
 --------
 
 All figures below are from the extracted layout (capacitance only), made by
-``make layout`` and then ``signoff run signoff/core.toml``, which ends in SIGNOFF PASS.
+``make layout`` and then ``signoff run signoff/core.toml -j 2``, which ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +135,7 @@ The core's own row comes from ``bench/core_ratio.spice``. The channel's bias blo
 gate lines from the bench reference, in is held at vdd less 1.05 V, node0 on vload, and x
 steps from ref down by 1.4 V in 10 mV steps. The row is the largest
 \|I(node0)/(10 I(in)) - 1\| where the reset current is at least half its full value.
+It is a DC sweep, so the size of the capacitor units does not enter it.
 Its limit of 14.7% comes from the tail budget: 0.03% of the 0.49 V full scale is 0.147 mV,
 and a scaling error e leaves a pedestal of e times 10 times 1 nA times R0, which is 1 mV for
 each unit of e.
@@ -179,32 +184,60 @@ three signal nets.
      - To vss and vdd
      - Other nets
    * - in
-     - 57.7
-     - 24.2
-     - 10.0
+     - 56.3
+     - 23.1
+     - 9.6
      -
-     - 22.5
+     - 22.4
      - 1.1
    * - x
-     - 357.3
+     - 342.3
      -
-     - 235.8
-     - 24.2
-     - 91.2
+     - 224.9
+     - 23.1
+     - 88.1
      - 6.2
    * - node0
-     - 318.2
-     - 235.8
+     - 305.0
+     - 224.9
      -
-     - 10.0
-     - 55.8
+     - 9.6
+     - 53.9
      - 16.6
 
-Most of the plate-to-plate capacitance is Magic's own: it extracts 22.3 fF between the
-plates of a lone generated unit beside the device. The parasitic therefore adds about 24 fF,
-near 5%, to every 0.5 pF unit of C_F and nC_F alike, and the ratio of the two, devices and
-parasitics together, is 9.989 against 10. The added plate capacitance lowers node0's charge gain by roughly 2% once the
-channel simulates this netlist; that is an estimate from the capacitor values, not a run.
+Most of the plate-to-plate capacitance is Magic's own. It extracts 21.3 fF between the
+plates of a lone generated 15.28 um unit beside the device, and the array's straps and tabs
+add a little more. This fringe is part of the capacitor that the channel sees, so we draw
+the unit smaller than a bare 0.5 pF unit (15.66 um) by the amount the fringe makes up.
+At 15.66 um the fringe was 24.2 fF on C_F and 235.8 fF on nC_F, and C_F and nC_F came to
+0.525 pF and 5.24 pF.
+
+At typical the kit's model gives 2 fF/um² over the unit's area and 0.19 fF/um along its
+perimeter, each side taken 0.025 um short of the drawn one. That is 477.0 fF for a 15.28 um
+unit, so C_F and nC_F, devices and extracted capacitance together, are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Device (fF)
+     - Extracted, plate to plate (fF)
+     - Total (fF)
+     - Error against target
+   * - C_F, in to x
+     - 477.0
+     - 23.1
+     - 500.1
+     - +0.02%
+   * - nC_F, node0 to x
+     - 4770.2
+     - 224.9
+     - 4995.1
+     - \-0.10%
+
+The ratio of the two is 9.988 against 10. The fringe shrank with the unit, from 24.2 to
+23.1 fF on C_F, and both totals still lie within 0.1% of 0.5 pF and 5 pF, so we kept the
+size. The 9.6 fF between in and node0 is not part of either capacitor.
 
 Magic reports 26 mismatches of the thick-oxide marker between the core and its unit cells
 while it writes the GDS. The checks above read that GDS, and both DRC decks find it clean.

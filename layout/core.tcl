@@ -27,13 +27,15 @@ proc label_port {name layer x y index} {
 
 # unit devices
 # Every unit is its own cell instance with its own diffusion, so each has the
-# schematic's junction areas and draws its own mismatch.
-foreach {cell device params} {
-    core_nmos_unit nfet_g5v0d10v5 {w 5 l 5 guard 0}
-    core_nmos_short nfet_g5v0d10v5 {w 5 l 1 guard 0}
-    core_pmos_unit pfet_g5v0d10v5 {w 5 l 5 guard 0}
-    core_mim_unit cap_mim_m3_1 {w 15.66 l 15.66}
-} {
+# schematic's junction areas and draws its own mismatch. The MIM unit is drawn
+# below 0.5 pF, so that with the plate fringe that extraction adds it makes 0.5 pF.
+set cap_w 15.28
+foreach {cell device params} [list \
+    core_nmos_unit nfet_g5v0d10v5 {w 5 l 5 guard 0} \
+    core_nmos_short nfet_g5v0d10v5 {w 5 l 1 guard 0} \
+    core_pmos_unit pfet_g5v0d10v5 {w 5 l 5 guard 0} \
+    core_mim_unit cap_mim_m3_1 [list w $cap_w l $cap_w] \
+] {
     load $cell -silent
     box values 0 0 0 0
     sky130::sky130_fd_pr__${device}_draw \
@@ -320,7 +322,18 @@ set mx 18.8
 set my 17.3
 set cap_x0 12.4
 set cap_y0 108.5
+
+# unit geometry from the generator, about the unit's origin
+# The generator centres the top plate (metal4) 0.73 um left of the origin and reaches the
+# bottom plate (metal3) through a via3 column right of it. The edges below follow its
+# drawing for any unit size: bottom plate at +-plate_x and +-plate_y, top plate top_half
+# either side of its centre, the contact column's metal4 from contact_x.
+set cap_half [expr {$cap_w / 2.0}]
 set cap_offset -0.73
+set plate_x [expr {$cap_half + 0.93}]
+set plate_y [expr {$cap_half + 0.2}]
+set top_half [expr {$cap_half - 0.195}]
+set contact_x [expr {$cap_half + 0.43}]
 set layout {
     D D D D D
     D D S D D
@@ -342,7 +355,11 @@ for {set r 0} {$r < 7} {incr r} {
         switch [kind $r $k] {
             R { dict lappend centroid "capacitor reset" [list [expr {$x + $cap_offset}] $y] }
             S { dict lappend centroid "capacitor scaled" [list [expr {$x + $cap_offset}] $y] }
-            D { rect metal4 [expr {$x + 6.8}] [expr {$y - 2}] [expr {$x + 8.4}] [expr {$y + 2}] }
+            D {
+                # dummy: top plate tied to the bottom plate's contact column
+                set a [expr {$x + $cap_offset + $top_half - 0.105}]
+                rect metal4 $a [expr {$y - 2}] [expr {$x + $contact_x + 0.14}] [expr {$y + 2}]
+            }
         }
     }
 }
@@ -350,12 +367,14 @@ for {set r 0} {$r < 7} {incr r} {
 # metal3 straps between neighbouring bottom plates
 proc strap_h {r k} {
     lassign [cap_xy $r $k] x y
-    rect metal3 [expr {$x + 8.66}] [expr {$y - 2}] [expr {$x + $::mx - 8.66}] [expr {$y + 2}]
+    set e [expr {$::plate_x - 0.1}]
+    rect metal3 [expr {$x + $e}] [expr {$y - 2}] [expr {$x + $::mx - $e}] [expr {$y + 2}]
 }
 proc strap_v {r k} {
     lassign [cap_xy $r $k] x y
     set c [expr {$x + $::cap_offset}]
-    rect metal3 [expr {$c - 2}] [expr {$y + 7.93}] [expr {$c + 2}] [expr {$y + $::my - 7.93}]
+    set e [expr {$::plate_y - 0.1}]
+    rect metal3 [expr {$c - 2}] [expr {$y + $e}] [expr {$c + 2}] [expr {$y + $::my - $e}]
 }
 # dummies: an open ring, opened where x comes in
 foreach k {0 1 2} { strap_h 0 $k }
@@ -370,7 +389,7 @@ foreach r {2 3} { strap_v $r 1; strap_v $r 3 }
 # dummies to vss on the NMOS ring
 lassign [cap_xy 0 2] x y
 set c [expr {$x + $cap_offset}]
-rect metal3 [expr {$c - 1}] [expr {$ring_top($nmos_x0) + 0.4}] [expr {$c + 1}] [expr {$y - 7.93}]
+rect metal3 [expr {$c - 1}] [expr {$ring_top($nmos_x0) + 0.4}] [expr {$c + 1}] [expr {$y - $plate_y + 0.1}]
 via via2 $c [expr {$ring_top($nmos_x0) + 0.6}] 0.28
 via via1 $c $ring_top($nmos_x0) 0.26
 rect metal2 [expr {$c - 0.2}] [expr {$ring_top($nmos_x0) - 0.2}] [expr {$c + 0.2}] [expr {$ring_top($nmos_x0) + 0.8}]
@@ -400,8 +419,9 @@ for {set r 1} {$r < 6} {incr r} {
         if {[kind $r $k] ne "S"} continue
         lassign [cap_xy $r $k] x y
         set c [expr {$x + $cap_offset}]
-        if {$r - 1 in $gap_rows} { rect metal4 [expr {$c - 1}] [expr {$y - $my / 2}] [expr {$c + 1}] [expr {$y - 7.5}] }
-        if {$r in $gap_rows} { rect metal4 [expr {$c - 1}] [expr {$y + 7.5}] [expr {$c + 1}] [expr {$y + $my / 2}] }
+        set e [expr {$top_half - 0.135}]
+        if {$r - 1 in $gap_rows} { rect metal4 [expr {$c - 1}] [expr {$y - $my / 2}] [expr {$c + 1}] [expr {$y - $e}] }
+        if {$r in $gap_rows} { rect metal4 [expr {$c - 1}] [expr {$y + $e}] [expr {$c + 1}] [expr {$y + $my / 2}] }
     }
 }
 via via3 $pxg(2) [expr {$top_join - 0.2}] 0.32
