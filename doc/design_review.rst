@@ -126,7 +126,7 @@ Second review
        microsecond before the pulse, and the departure is judged to 30 us after the peak.
        With T3's drains moved to vdd the tail row reads 0.16 to 0.25% FS over the corners
        (0.200% at tt) and fails.
-     - tests/test_pulse.py (pedestal case); the fault scaled_pair_drain_on_supply.
+     - tests/test_pulse.py (pedestal case); the fault scaled_cascode_drains_open (a layout slip that leaves T3's cascode drains unconnected), tail 0.203% FS at tt.
    * - 3
      - ENC from a plain CR-RC^4 on out counts a step where the channel gives a 1 us
        exponential.
