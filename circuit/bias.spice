@@ -112,7 +112,7 @@ xcref ref vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xcdrain drain_cascode vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 * vload reference
 xrtop vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.55 V at 2 uA
-xreplica raw raw tap vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower's density, cancels its V_SG
+xreplica raw raw tap vdd sky130_fd_pr__pfet_g5v0d10v5 w=66.7 l=2 nf=2 ad=19.34 as=19.34 pd=67.86 ps=134.6 $ the follower's density at 2 uA, cancels its V_SG
 xtapsink raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA, supply independent
 * filter
 xpseudobias pseudogate pseudogate raw raw sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ ten unit fingers at 0.1 nA each, 0.1 V less V_SG than a unit
@@ -124,44 +124,52 @@ xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=141.42 l=141.42 $ 40 pF
 * start-up bypass
 * The timer node jumps with the supply and the 1 nA unit drains it in a few ms,
 * so the filter charges through the switch and is then left to the pseudo-resistor.
-xbypass raw startup filtered vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation, gate at vss
+* The switch is a PMOS in raw's well. An NMOS switch's junction leaked 2 pA from filtered at
+* ff_hot, which left it 19 mV below raw and drifting for tens of ms after start-up.
+xbypass raw startup_low filtered raw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs, in raw's well
 xctimer vdd startup sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xntimer startup nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
 * vload follower
 * The input device's source is the sense port, joined to vload at R0 in the channel, so the
 * stability bench can open this loop between the two.
-xfollow drive filtered vload_sense vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 nf=8 ad=116.0 as=116.0 pd=804.64 ps=804.64 $ about 40 uA, 800 um2 of gate for low 1/f
-xrsink drive vss vss sky130_fd_pr__res_high_po w=1.41 l=250 $ sets 40 uA, no bias line noise
+xfollow drive filtered vload_sense vdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=2 nf=20 ad=290 as=290 pd=1011.6 ps=1111.6 $ 27 uA at tt, 2000 um2 of gate for low 1/f
+xrsink drive vss vss sky130_fd_pr__res_high_po w=1.41 l=348 $ sets 27 uA at tt (20 to 37 uA over the corners), no bias line noise
 xoutput vload drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=29.0 as=29.0 pd=202.32 ps=202.32 $ shunt feedback, sources R0's current
 xccomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=62.45 l=62.45 $ 7.8 pF, dominant pole
 xcload vload vss sky130_fd_pr__cap_mim_m3_1 w=40.00 l=40.00 $ 3.2 pF
 * OTA lines
 * Each line is the reference branch that the OTA's device is scaled from. The sink and
-* load lines carry the whole mirror chain's noise 50 and 20 times into the OTA, where it
-* reads as several nV/rtHz at the input, so vbn, vbp, vcn and the follower's vbf each go
-* through a pseudo-resistor of some GOhm into 10 pF. A poly filter cannot do this: its own
+* load lines carry the whole mirror chain's noise about 110 and 12 times into the OTA, where it
+* reads as several nV/rtHz at the input, so vbn, vbp, vcn, vcp and the follower's vbf each
+* go through a pseudo-resistor of some GOhm into 10 pF. A poly filter cannot do this: its own
 * noise above the corner falls only as sqrt(4kT/R)/(2 pi f C). The start-up switches
 * bypass the filters while the timer runs.
+* vcp also holds the input cascode, whose overlap couples the fold node's swing into it. A
+* bare diode line then recovered through the first microsecond of the decay and tripled
+* the tail error, so vcp is filtered too.
+* The switches on the NMOS lines are PMOS in the raw line's well, for the reason given at
+* the vload filter.
 xotamirror otamirror otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA from the master
 xotamirror_feed otamirror master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
-xvbn_feed vbn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA
-xvbn_diode vbn_raw vbn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.1 l=10 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ the folding sink at 1/50
+xvbn_feed vbn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA
+xvbn_diode vbn_raw vbn_raw vbn_source vss sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ the folding sink's device at 1/115
+xvbn_degeneration vbn_source vss vss sky130_fd_pr__res_high_po w=1 l=664 $ 113 times the sink's resistor, 2 uA sets 238 uA at tt
 xvbn_filter vbn_raw vbn_gate vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of its gate diode's W/L at zero drain bias, a few GOhm by design
 xvbn_gate vbn_gate vbn_gate vbn_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 1 nA diode on the line sets the filter's gate
 xvbn_gate_source vbn_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
 xvbn_gate_cascode vbn_gate pcasc vbn_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
-xvbn_bypass vbn_raw startup vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xvbn_bypass vbn_raw startup_low vbn vbn_raw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs, in the line's own well
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
 xvcn_feed vcn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA
-xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, sets the fold node near 0.69 V, above the folding sink's V_DSAT
+xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ long diode, sets the fold node at 0.79 to 0.96 V, above the folding sink's resistor and V_DSAT
 xvcn_filter vcn_raw vcn_gate vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbn
 xvcn_gate vcn_gate vcn_gate vcn_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbn
 xvcn_gate_source vcn_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
 xvcn_gate_cascode vcn_gate pcasc vcn_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
-xvcn_bypass vcn_raw startup vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xvcn_bypass vcn_raw startup_low vcn vcn_raw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs, in the line's own well
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
-xvbp_diode vbp_raw vbp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=2 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ the load source at 1/20
-xvbp_feed vbp_raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
+xvbp_diode vbp_raw vbp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ the load source at 1/18 of its width
+xvbp_feed vbp_raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
 xvbp_filter vbp_raw vbp_gate vbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of its gate diode's W/L at zero drain bias
 xvbp_gate vbp_gate vbp_gate vbp_raw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 1 nA diode on the line sets the filter's gate
 xvbp_gate_cascode vbp_gate ncasc vbp_gate_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
@@ -170,17 +178,23 @@ xvbp_bypass vbp_raw startup_low vbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=
 xstartup_invert_n startup_low startup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timer inverted for the PMOS switch
 xstartup_invert_p startup_low startup vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, no current once settled
 xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
-xvcp_diode vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 0.3 V across the load source
-xvcp_feed vcp master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA
-xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
+xvcp_diode vcp_raw vcp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leaves 0.24 to 0.32 V across the load source and 0.46 to 0.53 V across the input device
+xvcp_feed vcp_raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
+xvcp_filter vcp_raw vcp_gate vcp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbp
+xvcp_gate vcp_gate vcp_gate vcp_raw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbp
+xvcp_gate_cascode vcp_gate ncasc vcp_gate_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+xvcp_gate_sink vcp_gate_mid nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+xvcp_bypass vcp_raw startup_low vcp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
 * follower line
-* The reference diode is the follower's sink at 1/25, filtered like vbn.
-xvbf_feed vbf_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA
-xvbf_diode vbf_raw vbf_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=8 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ the follower's sink at 1/25
+* The reference diode and its resistor are the follower's sink at 1/50, filtered like vbn.
+xvbf_feed vbf_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA
+xvbf_diode vbf_raw vbf_raw vbf_source vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the follower's sink at 1/50
+xvbf_degeneration vbf_source vss vss sky130_fd_pr__res_high_po w=1 l=921 $ 50 times the sink's resistor
 xvbf_filter vbf_raw vbf_gate vbf vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbn
 xvbf_gate vbf_gate vbf_gate vbf_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbn
 xvbf_gate_source vbf_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source unit
 xvbf_gate_cascode vbf_gate pcasc vbf_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
-xvbf_bypass vbf_raw startup vbf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xvbf_bypass vbf_raw startup_low vbf vbf_raw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs, in the line's own well
 xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
 .ends bias

@@ -15,9 +15,13 @@ xfollow vdd node0 out out sky130_fd_pr__nfet_g5v0d10v5 w=800 l=2.5 nf=16 ad=116 
 xwell out vdd sky130_fd_pr__diode_pw2nd_05v5 area=3600 perim=240 rs_int=1
 
 * sink
-* 100 uA into 5 pF and the well is 13 V/us, above the steepest full-scale edge at ff with caps low.
-* Long and strongly inverted, so that its current noise, which out sees through the
-* follower's 1/g_m, stays small; 25 times the reference diode.
-xsink out vbf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=8 ad=23.2 as=27.84 pd=171.6 ps=205.92
+* 100 uA into 5 pF and the well is 13 V/us, above the steepest full-scale edge at ff with caps
+* low (node0 falls at up to 12.2 V/us at ff_cold).
+* A moderately inverted device over a 6 kOhm poly resistor that drops 0.62 V at tt. out sees
+* the sink's current noise through the follower's 1/g_m. The resistor's 4kT/R is well below
+* the channel noise of a long sink, and g_m R near 8 divides the device's 1/f by about 80.
+* 50 times its reference, whose resistor is 50 times this one.
+xsink out vbf sink_source vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=4 nf=8 ad=116 as=116 pd=404.6 ps=504.6
+xsink_degeneration sink_source vss vss sky130_fd_pr__res_high_po w=2 l=35.67
 
 .ends follower
