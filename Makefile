@@ -9,6 +9,7 @@ CROSSING_CORNERS := ss_cold_caps_low ss_hot_caps_low ff_hot_3v0_caps_low ff_hot_
 # the long start-up first, so that the two lanes end together
 CROSSING_BENCHES := startup linearity leakage stability noise function
 SAMPLES := 100
+MISMATCH_JOBS := 2
 
 .PHONY: all venv main test pytest signoff pending plots crossings mismatch layout layout_png clean
 
@@ -63,7 +64,7 @@ mismatch: venv layout
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	for bench in linearity leakage; do \
-		$(SIGNOFF) sim signoff/channel.toml $$bench --corner tt --samples $(SAMPLES) -j 2 \
+		$(SIGNOFF) sim signoff/channel.toml $$bench --corner tt --samples $(SAMPLES) -j $(MISMATCH_JOBS) \
 			--out build/mismatch/$$bench > build/mismatch/$$bench.log 2>&1; \
 		echo "$$bench: signoff sim exit $$?"; \
 	done
