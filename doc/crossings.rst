@@ -5,7 +5,7 @@ The five sign-off corners move supply, temperature and passives together with th
 transistors. The slow corners run at 3.0 V with resistors and capacitors high, the fast ones
 at 3.6 V with them low. The specification's ranges (3.0 to 3.6 V, 0 to 70 C) allow other
 combinations, and the passives of a wafer need not follow its transistors. We therefore run
-every bench once at five crossings that the sign-off corners leave out. The runs are outside
+every bench once at seven crossings that the sign-off corners leave out. The runs are outside
 CI and judge each figure against the same rows as the sign-off.
 
 Corners
@@ -50,8 +50,23 @@ Corners
      - 0
      - high
      - fast and cold, with the passives against the transistors
+   * - ss_hot_res_high_caps_low
+     - ss
+     - 3.0
+     - 70
+     - resistors high, capacitors low
+     - slow and hot, with the capacitors against the resistors
+   * - ff_hot_3v0_res_high_caps_low
+     - ff
+     - 3.0
+     - 70
+     - resistors high, capacitors low
+     - fast and hot at the low supply, with the capacitors against the resistors
 
-The corners are in ``signoff/crossings/crossings.toml``, which includes the locked limits and
+Poly resistors and MIM capacitors come from separate process steps, so the last two corners set
+them apart. The first of them is also a corner of ``signoff/channel.toml``, where every row is
+judged in CI, because it leaves ``x`` the least room. The corners are in
+``signoff/crossings/crossings.toml``, which includes the locked limits and
 lists the same cells and benches as ``signoff/channel.toml``. It sits below ``signoff/`` so
 that ``make test`` does not run it.
 
@@ -72,15 +87,16 @@ the summary by::
 
     .venv/bin/python bench/crossings.py table build/crossings/summary.txt
 
-The run recorded here took 3 minutes 18 seconds on this machine.
+The run recorded here took 7 minutes 16 seconds on this machine.
 
 Results
 -------
 
-The figures are from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout extracted), by ``make crossings`` at commit b7c2d17. Each figure that a
-row of the specification judges is marked met or missed against that row's limit. The lowest
-point of ``x`` at full scale has no row and shows the OTA's headroom.
+The figures are from the drawn core, extracted with its capacitance, and the schematics of the
+other blocks (transistor netlists with junction areas and the estimated wire loads between
+blocks), by ``make crossings`` at commit afa7eab. Each figure that a row of the specification
+judges is marked met or missed against that row's limit. The lowest point of ``x`` at full
+scale has no row and shows the OTA's headroom.
 
 .. list-table::
    :header-rows: 1
@@ -97,71 +113,95 @@ point of ``x`` at full scale has no row and shows the OTA's headroom.
      - Phase margin (deg)
      - Settling (ms)
    * - ss_cold_caps_low
-     - 270.9 met
-     - 0.902 met
-     - 0.106 met
-     - 0.0170 met
-     - 67.9 met
-     - 0.073 met
-     - 1.058
-     - 419.5 met
-     - 71.6 met
-     - 10.23 met
+     - 280.6 met
+     - 0.929 met
+     - 0.142 met
+     - 0.0100 met
+     - 60.2 met
+     - 0.075 met
+     - 1.021
+     - 406.2 met
+     - 69.3 met
+     - 12.47 met
    * - ss_hot_caps_low
-     - 266.3 met
-     - 0.886 met
+     - 273.2 met
+     - 0.905 met
      - 0.128 met
-     - 0.0163 met
-     - 76.3 met
-     - 0.083 met
-     - 1.034
-     - 460.6 missed
-     - 72.3 met
-     - 10.03 met
+     - 0.0147 met
+     - 70.2 met
+     - 0.075 met
+     - 1.021
+     - 446.3 met
+     - 70.0 met
+     - 12.20 met
    * - ff_hot_3v0_caps_low
-     - 263.2 met
-     - 0.875 met
-     - 0.132 met
-     - 0.0186 met
-     - 79.7 met
-     - 0.068 met
-     - 0.990
-     - 461.0 missed
-     - 72.1 met
-     - 12.73 met
-   * - ff_hot_3v0_caps_high
-     - 223.1 met
-     - 0.742 met
-     - 0.081 met
-     - 0.0217 met
-     - 82.5 met
-     - 0.055 met
-     - 1.065
-     - 413.5 met
-     - 72.5 met
-     - 21.81 met
-   * - ff_cold_caps_high
-     - 227.0 met
-     - 0.757 met
-     - 0.024 met
-     - 0.0185 met
+     - 272.5 met
+     - 0.902 met
+     - 0.114 met
+     - 0.0134 met
+     - 68.0 met
+     - 0.061 met
+     - 1.022
+     - 445.5 met
      - 69.8 met
-     - 0.048 met
-     - 1.687
-     - 376.4 met
-     - 71.3 met
-     - 15.92 met
+     - 12.53 met
+   * - ff_hot_3v0_caps_high
+     - 233.7 met
+     - 0.774 met
+     - 0.096 met
+     - 0.0133 met
+     - 64.4 met
+     - 0.028 met
+     - 1.303
+     - 395.0 met
+     - 71.0 met
+     - 12.76 met
+   * - ff_cold_caps_high
+     - 237.1 met
+     - 0.786 met
+     - 0.068 met
+     - 0.0102 met
+     - 53.1 met
+     - 0.096 met
+     - 1.775
+     - 361.3 met
+     - 69.9 met
+     - 16.18 met
+   * - ss_hot_res_high_caps_low
+     - 286.6 met
+     - 0.947 met
+     - 0.184 met
+     - 0.0143 met
+     - 68.8 met
+     - 0.121 met
+     - 1.021
+     - 395.1 met
+     - 69.5 met
+     - 12.15 met
+   * - ff_hot_3v0_res_high_caps_low
+     - 285.6 met
+     - 0.945 met
+     - 0.158 met
+     - 0.0125 met
+     - 66.8 met
+     - 0.103 met
+     - 1.023
+     - 395.1 met
+     - 69.4 met
+     - 12.48 met
 
-Every row holds at every crossing except the ENC at the two hot corners with the resistors
-low, 460.6 e- at ss_hot_caps_low and 461.0 e- at ff_hot_3v0_caps_low against at most 450 e-.
-R0 at its low value and 70 C is the largest share there (391.9 and 388.9 e-), as at the
-ff_hot sign-off corner. With the core's units at full shot noise the noise bench's estimate
-(``enc_full_shot_e``) rises to 485.7 and 487.4 e- at these two corners, and to 451.4 e- at
-ss_cold_caps_low.
-
-The charge gain spans 0.742 to 0.902 V/pC over the crossings. It is lowest with the passives
-high at ff_hot_3v0_caps_high, 2.7% above the row's lower limit.
+Every row holds at every crossing. The INL is largest at 3.0 V with the capacitors low, where
+``x`` swings furthest and the OTA slews on the largest pulses (0.184% FS at
+ss_hot_res_high_caps_low). The charge gain spans 0.774 to 0.947 V/pC. The ENC is largest at the
+hot corners with the resistors low, 446.3 e- at ss_hot_caps_low, and with the core's units at
+full shot noise the noise bench's estimate (``enc_full_shot_e``) reaches 471.7 e- at
+ff_hot_3v0_caps_low.
 
 ``signoff sim`` judges every row at the corner it is given, the rows stated at the typical
-corner alone included. The power row therefore reads 1.319 mW at ff_cold_caps_high (3.6 V)
+corner alone included. The power row therefore reads 1.403 mW at ff_cold_caps_high (3.6 V)
 against 1.3 mW, which the specification asks for at the typical corner only.
+
+An earlier run on the first cut's circuit, with the same benches on the schematic, missed the
+INL by far at 3.0 V with the capacitors low (1.63% FS at ss, 0 C), and a run on the first
+version of the supply-shared ``ref`` missed it with the resistors high and the capacitors low
+(0.448% FS at ss, 70 C). The design failure notes give the cause and the fix of each.
