@@ -153,6 +153,10 @@ build/scratch/noise_g_tt``). The row is met with 2.5 e- to spare. The follower d
 larger follower adds well capacitance to out, whose sink is already near its slew limit at
 ff_cold.
 
+With the core drawn and extracted, and the fold node held as described in the last note
+below, ``signoff run signoff/channel.toml`` at commit afa7eab reads 445.5 e- at ff_hot and
+394.5 e- at tt, and the row is met at every corner. The margin is 4.5 e-.
+
 Charge gain at ss_hot
 ---------------------
 
@@ -216,6 +220,10 @@ to 79.3 deg and the vload loop 68.9 to 71.1 deg over the five corners (stability
 raised the gain further (attempt 4), but the small pulses then overshoot while the large
 ones, which cut the input device's current by about 40%, do not, and the INL grows.
 
+On the extracted core, with the MIM units drawn for 0.5 pF including their fringe, the same
+``signoff run`` reads 0.7754 V/pC and 234.4 mV at ss_hot, 7.3% and 8.1% inside the lower
+bounds, and 0.9473 V/pC at the crossing corner ss_hot_res_high_caps_low.
+
 Start-up drift of the filtered lines
 ------------------------------------
 
@@ -233,3 +241,19 @@ reads 14.5 ms at ff_hot and 15.0 ms at ss_cold, set by x and in (``--out
 build/scratch/su_g_fh`` and ``su_g_sc``). After the timer, vcp still drops by 170 mV when
 the charge loop first settles, and it is back within 9 mV 65 ms later. This moves in by
 less than its 10 mV tolerance.
+
+The fold node climbed with temperature
+--------------------------------------
+
+The narrowed vcn diode of the charge gain's attempts put the fold node at 0.80 V at ss_cold
+but 0.96 V at ss_hot, because the long diode runs in strong inversion while the folding
+cascode runs in weak inversion, and their V_GS drift apart with temperature. At 3.0 V with C_F
+low x then had only about 20 mV of room for ref, and the INL on the extracted core read
+0.246% FS at ss_hot_res_high_caps_low and 0.210% FS at ff, 70 C, 3.0 V, res high and caps low.
+vcn now comes from a diode at the folding cascode's own current density standing on a poly
+resistor 1.55 times vbn's degeneration resistor. The two V_GS cancel, and the fold node sits at
+1.55 times the folding sink's resistor drop, which is the room the sink needs at every
+temperature and resistor corner (0.61 to 0.79 V, with 0.22 to 0.27 V across the sink). The INL
+at those crossings fell to 0.184% and 0.158% FS (``signoff sim`` of the linearity bench,
+extracted core).
+
