@@ -47,7 +47,7 @@ test: pytest signoff pending
 plots: venv
 	$(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0
 	$(PYTHON) doc/plots.py build/signoff/channel.sim.linearity/spec/linearity/tt \
-		"signoff sim signoff/channel.toml linearity --corner tt, schematic, tt 3.3 V 27 C" doc/linearity_tt.png
+		"signoff sim signoff/channel.toml linearity --corner tt, extracted core, tt 3.3 V 27 C" doc/linearity_tt.png
 
 # each bench at each crossing corner, two at a time, outside CI
 crossings: venv layout
