@@ -1,8 +1,9 @@
 Error and noise budgets
 =======================
 
-The budgets of the plan are set beside what the schematic gives at the typical corner
-(tt, 3.3 V, 27 C) in ``signoff run signoff/channel.toml``. The benches measure each row's
+The budgets of the plan are set beside what the channel gives at the typical corner
+(tt, 3.3 V, 27 C) in ``signoff run signoff/channel.toml`` at commit afa7eab, with the drawn core
+extracted and the other blocks as schematics. The benches measure each row's
 total. Where a share cannot be separated by a bench, the table says so.
 
 Nonlinearity and tail
@@ -14,11 +15,11 @@ Nonlinearity and tail
    * - Source
      - INL budget (% FS)
      - Tail budget (% FS)
-     - Schematic at tt
+     - Extracted core at tt
    * - Follower gain over the swing, and its slew
      - 0.08
      - 0.02
-     - gain 0.9969 at rest, 0.9984 at full scale, worth about 0.01% FS of INL
+     - gain 0.9964 at rest, 0.9982 at full scale, worth about 0.01% FS of INL
    * - OTA gain over the swing of x
      - 0.03
      - 0.01
@@ -26,15 +27,15 @@ Nonlinearity and tail
    * - Peak factor with amplitude
      - 0.04
      - 0.01
-     - peak factors 0.963 to 0.976, not separated from the OTA's line
+     - peak factors 0.987 to 1.003, not separated from the OTA's line
    * - Scaling mismatch of pairs and nC_F
      - 0.01
      - 0.03
-     - tail 0.020% FS, worst of ten mismatch samples
+     - tail 0.022% FS, worst of ten mismatch samples; see the mismatch records below
    * - Leakage of 0.5 nA
      - 0.01
      - 0.01
-     - gain shift 0.100%
+     - gain shift 0.045%
    * - R0 return, R0 and C0 nonlinearity
      - 0.02
      - 0.02
@@ -42,76 +43,136 @@ Nonlinearity and tail
    * - Total
      - 0.19
      - 0.10
-     - INL 0.098%, tail 0.0069%
+     - INL 0.098%, tail 0.011%
 
-The residuals of the eight amplitudes bow, from -0.052% FS at 0.075 pC through +0.074% at
-0.375 pC to -0.098% at 0.6 pC, so the channel compresses slightly at full scale. The
-follower's line is well under its budget. The total INL is 0.098% FS at tt and at most
-0.172% FS at ss_hot.
+The INL is 0.098% FS at tt and at most 0.144% FS at the five sign-off corners (ff_hot). It
+reaches 0.184% FS at the crossing corner ss_hot_res_high_caps_low, where C_F is low and the
+OTA's input device slews on the largest pulses, so the peak factor moves with amplitude. The
+follower's line is well under its budget.
 
 Noise
 -----
 
 ENC is taken behind a pole-zero corrected CR-RC^4 of 1 us from 100 Hz up, with the detector
 leakage noiseless. The bench prints each block's share, and the squares of the shares add up
-to the square of the whole.
+to the square of the whole. The extracted core's devices carry new names, so its pairs,
+tails, sources and cascodes are one share.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Plan, tt (e- rms)
-     - Schematic, tt
+     - Extracted core, tt
      - Plan, ff_hot
-     - Schematic, ff_hot
+     - Extracted core, ff_hot
    * - R0
      - 340
-     - 340.3
+     - 340.6
      - 390
-     - 388.2
-   * - Reset pair and 1 nA source
-     - 211
-     - 159.4
-     - 211
-     - 168.4
-   * - Scaled pair and 10 nA source
-     - 67
-     - 50.5
-     - 67
-     - 53.3
+     - 389.0
+   * - Core: both pairs, tails, sources and cascodes
+     - 222 (211 and 67)
+     - 164.9
+     - 222
+     - 174.1
    * - Input device and folding sink
      - 100
-     - 107.3
+     - 76.5
      - 110
-     - 119.2
+     - 84.4
    * - Rest of the OTA
      - with the above
-     - 45.2
+     - 35.4
      - with the above
-     - 51.2
+     - 46.5
    * - Follower
      - at most 80, with vload and 1/f
-     - 73.0
+     - 64.4
      - at most 80
-     - 88.7
+     - 78.1
    * - vload buffer
      - in the line above
-     - 38.6
+     - 33.3
      - in the line above
-     - 43.2
+     - 36.7
    * - Rest of the bias
      - none
-     - 31.7
+     - 6.7
      - none
-     - 32.6
-   * - Total
+     - 6.6
+   * - Total, the enc row
      - 440
-     - 406.4
+     - 394.5
      - 475
-     - 457.8
+     - 445.5
+   * - Total with the core at full shot noise
+     - 440
+     - 426.9
+     - 475
+     - 472.2
 
-With the 0.5 nA of leakage shot noise added the total is 419.9 e- at tt. The pairs give less
-than the plan's 4q·I, because the kit's noise model gives these weak-inversion units less
-than full shot noise. The input device reaches 2.9 mS rather than 4 mS (its g_m/I_D tops out
-near 18 /V in this kit), so its own share is over the plan's; the long folding sink keeps its
-share below the input device's. At ff_hot R0 and the two pairs alone give 426 e-.
+The kit's .noise gives a weak-inversion unit only part of its shot noise 2qI. The noise bench
+measures that share for one W = L = 5 um unit of each kind at its corner (0.65 for the NMOS and
+0.32 for the PMOS at tt, 0.75 and 0.33 at ff_hot) and scales the core's share by it for the last
+line. The enc row is the .noise estimate, as the specification defines it, and is met at every
+corner with 4.5 e- to spare at ff_hot. With the 0.5 nA of leakage shot noise added the total is
+408.4 e- at tt and 457.8 e- at ff_hot. The input device reaches more g_m than in the first cut
+because it is wider, shorter and carries 226 uA, and the folding sink's noise is now mostly its
+degeneration resistor's.
+
+Mismatch records
+----------------
+
+``make mismatch`` ran the linearity and leakage benches over 100 fixed-seed mismatch samples
+at tt, with the drawn core extracted and the other blocks as schematics, at commit 40eed10,
+whose circuit is that of afa7eab. It took 25 minutes with six runs at a time
+(``make mismatch MISMATCH_JOBS=6``), and every sample ran. The worst is the greatest figure,
+or for the charge gain the sample farthest from 0.85 V/pC and for the ratio error the one
+farthest from zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Mean
+     - Standard deviation
+     - Worst
+     - Samples
+   * - Tail (% FS)
+     - 0.0112
+     - 0.0145
+     - 0.0049
+     - 0.0276
+     - 100
+   * - INL (% FS)
+     - 0.0979
+     - 0.0989
+     - 0.0080
+     - 0.1195
+     - 100
+   * - Charge gain (V/pC)
+     - 0.8527
+     - 0.8524
+     - 0.0051
+     - 0.8625
+     - 100
+   * - Leakage gain shift (%)
+     - 0.0453
+     - 0.0546
+     - 0.0213
+     - 0.1052
+     - 100
+   * - Scaled pair's current ratio error (%)
+     - -0.001
+     - -0.434
+     - 2.494
+     - -6.540
+     - 100
+
+Every sample meets every row: the worst tail is 0.028% FS against 0.1, the worst INL 0.119% FS
+against 0.2, and the charge gain stays between 0.840 and 0.862 V/pC. The scaled pair's current
+ratio error, which the leakage bench takes from R0's current at +0.5 nA, has a standard
+deviation of 2.5%, well inside the 12% rms that the plan allowed for 25 um² units, and its worst
+sample (-6.5%) leaves a pedestal of about 65 uV, 0.013% FS.
