@@ -24,7 +24,7 @@ xsink_degeneration sink_source vss vss sky130_fd_pr__res_high_po w=5 l=28.18
 
 * folding cascode
 * 12 uA in weak inversion. Its g_m and the capacitance on fold set the loop's second pole,
-* which leaves 70 to 79 deg of margin; narrow for little capacitance on x.
+* which leaves the charge loop 70 to 75 deg of margin; narrow for little capacitance on x.
 xcascode_n x vcn fold vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=2 ad=17.4 as=17.4 pd=61.16 ps=121.2
 
 * load source and cascode
