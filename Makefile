@@ -11,7 +11,7 @@ CROSSING_BENCHES := startup linearity leakage stability noise function
 SAMPLES := 100
 MISMATCH_JOBS := 2
 
-.PHONY: all venv main test pytest signoff pending plots crossings mismatch layout layout_png clean
+.PHONY: all venv main model test pytest signoff pending plots crossings mismatch layout layout_png clean
 
 all: main
 
@@ -31,7 +31,14 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
-signoff: venv layout
+# the Verilog-A model, which the model bench loads
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	mkdir -p build/model
+	openvaf model/channel.va -o $@
+
+signoff: venv layout model
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,18 @@
+model bench: the channel at rest
+.include bench/fixture.spice
+.include circuit/channel.spice
+
+vdd vdd 0 {vdd}
+xreference vdd ibias reference
+xdetector in 0 detector charge=0 start=2u
+xchannel in out ibias vdd 0 channel
+cadc out 0 5p
+
+.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
+
+.control
+op
+set filetype=ascii
+write operating_point.raw v(in) v(xchannel.x) v(xchannel.node0) v(out) v(xchannel.ref) v(xchannel.vload)
+.endc
+.end

@@ -1,0 +1,17 @@
+model bench: the OTA's output swing with x free
+.include bench/fixture.spice
+
+vdd vdd 0 {vdd}
+xreference vdd ibias reference
+xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload bias
+xota in x vdd 0 vbp vcp vcn vbn ota
+
+vin in inrest dc 0
+vinrest inrest 0 dc {in_rest}
+
+.control
+set filetype=ascii
+dc vin -0.05 0.05 1m
+write ota_swing.raw v(in) v(x)
+.endc
+.end

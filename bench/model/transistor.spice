@@ -1,0 +1,30 @@
+model bench: the channel on transistors, the eight charges of the gain line
+.include bench/fixture.spice
+.include circuit/channel.spice
+
+.param charge=0.075p
+vdd vdd 0 {vdd}
+xreference vdd ibias reference
+xdetector in 0 detector charge={charge} start=2u
+xchannel in out ibias vdd 0 channel
+cadc out 0 5p
+
+.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
+.save v(out) v(xchannel.x) v(xchannel.ref)
+
+* one transient a charge, each from its own operating point
+* The peak comes within 0.5 us of the pulse, so 6 us holds the baseline and the peak.
+.control
+set filetype=ascii
+foreach q 0.075p 0.15p 0.225p 0.3p 0.375p 0.45p 0.525p 0.6p
+  alterparam charge = $q
+  reset
+  op
+  let op_x_minus_ref_mv = 1000*(v(xchannel.x)-v(xchannel.ref))
+  print op_x_minus_ref_mv
+  tran 2n 6u 0 10n
+  write transistor_$q v(out)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""The channel's behavioural model: its block simulations, fits and comparison with the transistors."""
