@@ -11,7 +11,11 @@ CROSSING_BENCHES := startup linearity leakage stability noise function
 SAMPLES := 100
 MISMATCH_JOBS := 2
 
-.PHONY: all venv main test pytest signoff pending plots crossings mismatch layout layout_png clean
+OVERLOAD_RUN := $(SIGNOFF) sim signoff/records/records.toml overload --corner tt --samples 0 --out build/records/overload
+LINEARITY_RUN := $(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0 --out build/curves/linearity
+NOISE_RUN := $(SIGNOFF) sim signoff/channel.toml noise --corner tt --samples 0 --out build/curves/noise
+
+.PHONY: all venv main test pytest signoff pending crossings mismatch overload curves layout layout_png clean
 
 all: main
 
@@ -43,12 +47,6 @@ pending:
 
 test: pytest signoff pending
 
-# datasheet curves from a fresh linearity run at tt; the PNG is committed
-plots: venv
-	$(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0
-	$(PYTHON) doc/plots.py build/signoff/channel.sim.linearity/spec/linearity/tt \
-		"signoff sim signoff/channel.toml linearity --corner tt, extracted core, tt 3.3 V 27 C" doc/linearity_tt.png
-
 # each bench at each crossing corner, two at a time, outside CI
 crossings: venv layout
 	rm -rf build/crossings
@@ -69,6 +67,22 @@ mismatch: venv layout
 		echo "$$bench: signoff sim exit $$?"; \
 	done
 	$(PYTHON) bench/mismatch.py summary build/mismatch --samples $(SAMPLES)
+
+# recovery from two to eight times full scale at tt, outside CI
+overload: venv layout
+	rm -rf build/records/overload
+	$(OVERLOAD_RUN)
+
+# the datasheet's transistor curves at tt, from fresh linearity and noise runs and the last make overload;
+# the PNGs are committed
+curves: venv layout
+	rm -rf build/curves
+	$(LINEARITY_RUN)
+	$(NOISE_RUN)
+	$(PYTHON) doc/curves.py pulses build/curves/linearity doc/pulses_tt.png --command "$(LINEARITY_RUN)"
+	$(PYTHON) doc/curves.py noise build/curves/noise doc/noise_tt.png --command "$(NOISE_RUN)"
+	$(PYTHON) doc/curves.py enc_shaping build/curves/noise doc/enc_shaping_tt.png --command "$(NOISE_RUN)"
+	$(PYTHON) doc/curves.py overload build/records/overload doc/overload_tt.png --command "$(OVERLOAD_RUN)"
 
 # the drawn core: build/layout/core.gds from its Magic script
 layout:

@@ -84,10 +84,8 @@ def unit_ratios(folder, figures, frequency):
     return ratios
 
 
-def main():
-    folder = run_folder()
-    figures = fail_on_bad_run(folder)
-    plot = noise_plot(folder / "noise.raw")
+def input_noise(plot):
+    """Frequency, input-referred current noise (A/rtHz), and its power by group and by the core's device kind."""
     frequency = np.abs(plot["frequency"])
     output = np.abs(plot["onoise_spectrum"])
     current = np.abs(plot["inoise_spectrum"])
@@ -111,6 +109,15 @@ def main():
             core[kind] = core.get(kind, 0.0) + power / transfer**2
     if not core:
         raise MeasurementError("noise.raw: no device under xchannel.xcore")
+    return frequency, current, groups, core
+
+
+def main():
+    folder = run_folder()
+    figures = fail_on_bad_run(folder)
+    plot = noise_plot(folder / "noise.raw")
+    frequency, current, groups, core = input_noise(plot)
+    transfer = np.abs(plot["onoise_spectrum"]) / current
 
     enc = enc_electrons(frequency, current**2, SHAPING, name="input noise")
     report("enc_e", enc)

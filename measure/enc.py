@@ -68,3 +68,32 @@ def full_shot_enc(enc, shares, ratios):
     if not (math.isfinite(total) and total >= 0):
         raise MeasurementError("full shot noise: ENC squared is not a positive number")
     return math.sqrt(total)
+
+
+def enc_sweep(frequency, density, shapings, low_edge=LOW_EDGE, name="spectrum"):
+    """ENC in electrons rms of one spectrum at each shaping time."""
+    shapings = np.asarray(shapings, dtype=float)
+    if shapings.ndim != 1 or shapings.size == 0 or not np.all(np.isfinite(shapings) & (shapings > 0)):
+        raise MeasurementError(f"{name}: shaping times must be a list of positive numbers")
+    return np.array([enc_electrons(frequency, density, s, low_edge, name) for s in shapings])
+
+
+def least_enc(shapings, enc, name="ENC"):
+    """Least ENC over a sweep of shaping times, and its shaping time.
+
+    A parabola in log shaping time through the least sample and its two neighbours refines both.
+    """
+    shapings, enc = checked_series(shapings, enc, name, "shaping time")
+    if np.any(shapings <= 0) or np.any(enc <= 0):
+        raise MeasurementError(f"{name}: shaping times and ENC must be positive")
+    k = int(np.argmin(enc))
+    if k == 0 or k == enc.size - 1:
+        raise MeasurementError(f"{name}: least ENC at the edge of the sweep, {shapings[k]:.3g} s")
+
+    # vertex of the parabola through three points
+    x = np.log(shapings[k - 1:k + 2])
+    a, b, c = np.polyfit(x, enc[k - 1:k + 2], 2)
+    if not a > 0:
+        raise MeasurementError(f"{name}: no minimum round {shapings[k]:.3g} s")
+    vertex = -b / (2 * a)
+    return float(np.exp(vertex)), float(c - b * b / (4 * a))

@@ -60,9 +60,9 @@ Every row is met on the extracted core at every corner, and the faults check cat
 
 With every pair, tail and source unit of the core at full shot noise, which the kit's .noise gives only in part, the noise bench estimates 426.9 e- at tt and 472.2 e- at ff_hot (`enc_full_shot_e`). The decay constant at `out`, which the pole-zero setting downstream must follow, is 1.08 us at tt, 1.33 us at ss_cold, 1.39 us at ss_hot, 0.82 us at ff_cold, 0.86 us at ff_hot and 1.11 us at the crossing corner (function bench, extracted core).
 
-![Pulses at out and INL residuals at tt](doc/linearity_tt.png)
+![Pulses at out for 0.03 to 0.6 pC at tt](doc/pulses_tt.png)
 
-The plot comes from a linearity run at tt on the extracted core (`make plots` makes it again from a fresh run).
+The plot comes from a linearity run at tt on the extracted core. `make curves` draws it again from a fresh run, with the input noise spectrum, the ENC against shaping time and the overload recovery beside it in `doc/`.
 
 The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`; every row holds at all seven. `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`. `signoff/pending` lists what is not built yet: the Verilog-A model with its rows, the second circuit fault, the datasheet and the controlled fast reset.
 
@@ -77,7 +77,7 @@ make test
 
 `make` draws the core and runs the function and linearity benches at tt, printing their figures. `make test` runs the measurement tests (pytest), draws the core, then runs `signoff run` on each configuration in `signoff/` (`channel.toml` for the channel's rows and faults, `core.toml` for the drawn core's DRC, LVS and its own row), then prints `signoff/pending`. Each installs numpy, scipy, pytest and matplotlib into `.venv` first. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
-Records that are too long for CI have their own targets: `make crossings`, `make mismatch` (100 samples, `MISMATCH_JOBS` runs at a time), `make plots` and `make layout_png`.
+Records that are too long for CI have their own targets: `make crossings`, `make mismatch` (100 samples, `MISMATCH_JOBS` runs at a time), `make overload` (recovery from 1.2, 2.4 and 4.8 pC, from `signoff/records/records.toml`), `make curves` (after `make overload`) and `make layout_png`.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), `ngspice`, `magic`, `make` and `python3` with `venv` (and the klayout Python module for `make layout_png`), with the SKY130 kit (sky130A) under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -96,7 +96,7 @@ Wall times on this machine:
 |---|---|
 | `circuit/` | `channel.spice` and one file per block |
 | `bench/` | one ngspice deck per bench with its post script, the detector and reference fixture |
-| `measure/` | Python measurements: pulse fit, charge gain and INL, ENC weighting, loop gain, settling |
+| `measure/` | Python measurements: pulse fit, charge gain and INL, ENC weighting, loop gain, settling, overload recovery |
 | `layout/` | `core.tcl`, the Magic script that draws the matched core (`make layout`) |
 | `signoff/` | `channel.toml`, `core.toml` (the drawn core), the locked limits files, `pending` |
 | `tests/` | pytest of `measure/` and the post scripts, `cases/`, `faults/` (deliberate test bugs as patches) |
