@@ -15,7 +15,7 @@ OVERLOAD_RUN := $(SIGNOFF) sim signoff/records/records.toml overload --corner tt
 LINEARITY_RUN := $(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0 --out build/curves/linearity
 NOISE_RUN := $(SIGNOFF) sim signoff/channel.toml noise --corner tt --samples 0 --out build/curves/noise
 
-.PHONY: all venv main model test pytest signoff pending crossings mismatch overload curves layout layout_png clean
+.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep overload curves layout layout_png clean
 
 all: main
 
@@ -90,6 +90,19 @@ curves: venv layout
 	$(PYTHON) doc/curves.py noise build/curves/noise doc/noise_tt.png --command "$(NOISE_RUN)"
 	$(PYTHON) doc/curves.py enc_shaping build/curves/noise doc/enc_shaping_tt.png --command "$(NOISE_RUN)"
 	$(PYTHON) doc/curves.py overload build/records/overload doc/overload_tt.png --command "$(OVERLOAD_RUN)"
+
+# the model bench at every sign-off corner, two at a time, outside CI: the 64-step sweep on the
+# model and its residuals; the PNG is committed
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_hot_res_high_caps_low
+sweep: venv layout model
+	rm -rf build/sweep
+	mkdir -p build/sweep
+	for corner in $(SWEEP_CORNERS); do echo $$corner; done | \
+		xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim signoff/channel.toml model --corner $$0 --samples 0 -j 1 \
+			--out build/sweep/$$0 > build/sweep/$$0.log 2>&1; echo "model at $$0: signoff sim exit $$?"'
+	$(PYTHON) bench/sweep.py plot build/sweep --corners $(SWEEP_CORNERS) --output doc/sweep_residuals.png \
+		--label "make sweep: signoff sim signoff/channel.toml model at each corner; model from the extracted core's block simulations"
+	$(PYTHON) bench/sweep.py summary build/sweep --corners $(SWEEP_CORNERS)
 
 # the drawn core: build/layout/core.gds from its Magic script
 layout:

@@ -98,14 +98,20 @@ def main():
 
     transistor_gain = gain_between(transistor_charges, transistor, name="transistor gain")
     model_gain = gain_between(transistor_charges, on_transistor_charges, name="model gain")
-    report("gain_transistor_v_per_pc", transistor_gain)
-    report("gain_model_v_per_pc", model_gain)
+    report("middle_gain_transistor_v_per_pc", transistor_gain)
+    report("middle_gain_model_v_per_pc", model_gain)
     report("gain_error_pct", gain_error_pct(model_gain, transistor_gain))
+
+    # the linearity rows' figures on the model, at the transistor charges
+    eight = charge_gain(transistor_charges, on_transistor_charges, full_charge=FULL_CHARGE)
+    report("model_amplitude_mv", 1e3 * on_transistor_charges[transistor_charges.index(0.3)])
+    report("model_gain_v_per_pc", eight.gain)
+    report("model_inl_eight_pct", eight.inl_pct)
+    report("inl_transistor_pct", charge_gain(transistor_charges, transistor, full_charge=FULL_CHARGE).inl_pct)
 
     # 64-step sweep on the model
     line = charge_gain(charges, heights, full_charge=FULL_CHARGE)
     report("inl_pct", line.inl_pct)
-    report("inl_transistor_pct", charge_gain(transistor_charges, transistor, full_charge=FULL_CHARGE).inl_pct)
     with open(folder / "sweep.csv", "w") as out:
         out.write("# charge_pc,model_height_v,model_residual_v\n")
         for charge, height, residual in zip(charges, heights, line.residuals):

@@ -40,3 +40,26 @@ def gain_error_pct(model_gain, transistor_gain):
 def sweep_charges(steps=SWEEP_STEPS, full_charge=FULL_CHARGE):
     """Equal steps up to full_charge, in pC."""
     return [full_charge * k / steps for k in range(1, steps + 1)]
+
+
+def read_columns(path, columns):
+    """The numeric columns of a comma-separated file that the model bench writes, after its '#' heading."""
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split(",")
+        if len(fields) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: garbled number in '{line}'") from None
+    if len(rows) < 3:
+        raise MeasurementError(f"{path}: fewer than three rows")
+    return np.array(rows).T

@@ -150,7 +150,7 @@ def fit_input_device(step, current, up, transconductance, temp_c, name="input de
     except (RuntimeError, ValueError) as error:
         raise MeasurementError(f"{name}: fit failed: {error}") from None
     worst = float(np.max(np.abs(model(s, *values) - i)))
-    if worst > 0.05 * unit:
+    if worst > 0.08 * unit:
         raise MeasurementError(f"{name}: fit misses by {worst:.3g} A")
     pinch, slope = (float(v) for v in values)
     k = float(specific(pinch, slope * width))

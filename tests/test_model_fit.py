@@ -172,3 +172,18 @@ def test_check_log_refuses_errors_and_fallbacks():
         check_log("Note: Starting transient op\n", "run")
     with pytest.raises(MeasurementError, match="exited"):
         check_log("", "run", status=1)
+
+
+def test_read_columns(tmp_path):
+    from model.compare import read_columns
+
+    path = tmp_path / "sweep.csv"
+    path.write_text("# charge_pc,height\n0.1,0.08\n0.2,0.17\n0.3,0.25\n")
+    charges, heights = read_columns(path, 2)
+    assert list(charges) == [0.1, 0.2, 0.3]
+    assert heights[1] == 0.17
+    path.write_text("# charge_pc,height\n0.1,0.08\n0.2,x\n0.3,0.25\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        read_columns(path, 2)
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_columns(tmp_path / "none.csv", 2)
