@@ -15,7 +15,7 @@ OVERLOAD_RUN := $(SIGNOFF) sim signoff/records/records.toml overload --corner tt
 LINEARITY_RUN := $(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0 --out build/curves/linearity
 NOISE_RUN := $(SIGNOFF) sim signoff/channel.toml noise --corner tt --samples 0 --out build/curves/noise
 
-.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep overload curves layout layout_png clean
+.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget overload curves layout layout_png clean
 
 all: main
 
@@ -103,6 +103,12 @@ sweep: venv layout model
 	$(PYTHON) bench/sweep.py plot build/sweep --corners $(SWEEP_CORNERS) --output doc/sweep_residuals.png \
 		--label "make sweep: signoff sim signoff/channel.toml model at each corner; model from the extracted core's block simulations"
 	$(PYTHON) bench/sweep.py summary build/sweep --corners $(SWEEP_CORNERS)
+
+# the error budget on the model at tt, from a fresh model bench run, outside CI
+budget: venv layout model
+	rm -rf build/budget
+	$(SIGNOFF) sim signoff/channel.toml model --corner tt --samples 0 --out build/budget/model
+	$(PYTHON) bench/budget.py build/budget/model/spec/model/tt --temp 27 --vdd 3.3
 
 # the drawn core: build/layout/core.gds from its Magic script
 layout:

@@ -55,7 +55,9 @@ def transistor_heights(simulator):
 def model_heights(simulator, parameters, charges):
     heights = []
     for k, charge in enumerate(charges, 1):
-        plots = simulator.run("pulse", f"pulse_{k}", dict(parameters, charge=charge * 1e-12), ["pulse.raw"])
+        # the peak comes within 0.5 us of the pulse, so 6 us holds the baseline and the peak; steps of at
+        # most 1 ns find the peak within 0.001%
+        plots = simulator.run("pulse", f"pulse_{k}", dict(parameters, charge=charge * 1e-12, stop=6e-6), ["pulse.raw"])
         plot = plots["pulse.raw"][0]
         heights.append(pulse_height(plot["time"].real, plot["v(out)"].real, START, f"model out at {charge:.4g} pC"))
     return heights

@@ -257,3 +257,28 @@ temperature and resistor corner (0.61 to 0.79 V, with 0.22 to 0.27 V across the 
 at those crossings fell to 0.184% and 0.158% FS (``signoff sim`` of the linearity bench,
 extracted core).
 
+
+The model rang where the transistors did not
+--------------------------------------------
+
+The first model took the OTA as a linear g_m behind two fixed poles, with a tanh limit fitted
+to a DC sweep, and lumped the follower's output capacitance at out. Against the transistors at
+tt its gain read 14.3% high and its 64-step INL 1.7% FS (the model bench run by hand on the
+probe run's header and netlist, ``build/scratch/modeltry``). The model's x fell past its final
+value on a full-scale pulse and came back at the 12 uA that the OTA's load can give, while on
+transistors x settled without overshoot. The fold node's pole, set by a folding cascode at
+12 uA in weak inversion, moves up with that cascode's current on a large pulse, and a fixed pole
+overstated the lag. The model now carries the input device as a weak-to-strong inversion
+curve and moves the fold node's pole with the folding cascode's current, which brought the gain
+error to 1.8%. Two further steps each removed part of what was left:
+
+- The follower device's 4.4 pF of gate-source capacitance is bootstrapped by node0, so the
+  model now places it between node0 and out instead of at out. The gain error fell to 1.2% at tt.
+- A DC sweep reads the input device's g_m as 3.82 mS, against 3.21 mS from 10 kHz to 1 MHz. The
+  bias lines' filters let it rise below about 10 Hz, which no pulse sees. The OTA's block
+  simulation now drives in with a 10 us ramp and fits the input device with the g_m of the AC
+  run held.
+
+At full scale the model is still slower than the transistors by about 10 ns to its peak, and
+its gain is 1% low there. The model bench reads the gain error between 0.15 and 0.45 pC as
+0.7% to 1.9% over the six corners.

@@ -21,11 +21,12 @@ cadc out 0 5p
 + leakage={leakage}
 
 .nodeset v(in)={in_rest} v(out)={follower_offset}
+.csparam stop={stop}
 
 .control
 set filetype=ascii
 op
-tran 2n 6u 0 10n
+tran 1n $&stop 0 1n
 write pulse.raw v(out)
 .endc
 .end
