@@ -15,7 +15,7 @@ OVERLOAD_RUN := $(SIGNOFF) sim signoff/records/records.toml overload --corner tt
 LINEARITY_RUN := $(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0 --out build/curves/linearity
 NOISE_RUN := $(SIGNOFF) sim signoff/channel.toml noise --corner tt --samples 0 --out build/curves/noise
 
-.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget overload curves layout layout_png clean
+.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload curves layout layout_png clean
 
 all: main
 
@@ -109,6 +109,17 @@ budget: venv layout model
 	rm -rf build/budget
 	$(SIGNOFF) sim signoff/channel.toml model --corner tt --samples 0 --out build/budget/model
 	$(PYTHON) bench/budget.py build/budget/model/spec/model/tt --temp 27 --vdd 3.3
+
+# the datasheet's generated tables, from a fresh sign-off run of the channel, schematic runs of
+# every bench and make sweep; the tables are committed
+datasheet: sweep
+	$(SIGNOFF) run signoff/channel.toml
+	rm -rf build/datasheet
+	# signoff sim exits 1 when the schematic misses a row; the table shows each figure as measured
+	$(SIGNOFF) sim signoff/channel.toml function linearity leakage noise stability startup model --schematic \
+		--samples 0 --out build/datasheet/schematic || echo "signoff sim exit $$?"
+	$(PYTHON) doc/datasheet_table.py build/signoff/channel/spec/values.csv build/datasheet/schematic/spec/values.csv \
+		--sweep build/sweep --output doc/datasheet_rows.rst --corners-output doc/datasheet_corners.rst
 
 # the drawn core: build/layout/core.gds from its Magic script
 layout:

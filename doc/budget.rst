@@ -23,7 +23,7 @@ Nonlinearity and tail
    * - OTA gain over the swing of x
      - 0.03
      - 0.01
-     - not separated
+     - on the model, 0.001% FS from the finite gain and 0.058% FS from the input device's curve
    * - Peak factor with amplitude
      - 0.04
      - 0.01
@@ -49,6 +49,100 @@ The INL is 0.098% FS at tt and at most 0.144% FS at the five sign-off corners (f
 reaches 0.184% FS at the crossing corner ss_hot_res_high_caps_low, where C_F is low and the
 OTA's input device slews on the largest pulses, so the peak factor moves with amplitude. The
 follower's line is well under its budget.
+
+Shares measured on the model
+----------------------------
+
+The benches give each row's total, and the model splits it. ``make budget`` makes a fresh
+model bench run at tt, so that the model's parameters come from the extracted core's and the
+leaves' block simulations, and then runs the linearity bench's nine charges on the model once
+for each variant below. Each variant takes one source out, or puts one in, and the change of
+INL and tail against the nominal model is that source's share. The INL is taken over the eight
+charges from 0.075 pC as on transistors, and the tail with the same fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change
+     - Gain (V/pC)
+     - INL (% FS)
+     - INL share
+     - Tail (% FS)
+     - Tail share
+   * - Nominal model
+     - as fitted at tt
+     - 0.8420
+     - 0.134
+     -
+     - 0.0007
+     -
+   * - Buffer made ideal
+     - follower without bend or slew limit
+     - 0.8403
+     - 0.152
+     - -0.019
+     - 0.0007
+     - 0.0000
+   * - OTA gain made infinite
+     - no output conductance
+     - 0.8439
+     - 0.133
+     - +0.001
+     - 0.0010
+     - -0.0003
+   * - OTA input made linear
+     - input device square-law with the same g_m
+     - 0.8469
+     - 0.075
+     - +0.058
+     - 0.0007
+     - 0.0000
+   * - Leakage +0.5 nA
+     - detector leakage into in
+     - 0.8420
+     - 0.133
+     - -0.001
+     - 0.0008
+     - +0.0002
+   * - Leakage -0.5 nA
+     - detector leakage out of in
+     - 0.8420
+     - 0.135
+     - +0.001
+     - 0.0010
+     - +0.0003
+   * - Scaling error +7.5%
+     - scaled pair three standard deviations strong
+     - 0.8420
+     - 0.134
+     - +0.000
+     - 0.0156
+     - +0.0149
+   * - Scaling error -7.5%
+     - scaled pair three standard deviations weak
+     - 0.8420
+     - 0.133
+     - -0.000
+     - 0.0152
+     - +0.0145
+
+A share is the nominal figure less the variant's where the variant takes a source out, and the
+variant's less the nominal where it puts one in. Most of the model's INL comes from the OTA's
+input device, whose current bends over as the largest pulses cut it by about 40% while x
+slews (0.058% FS of 0.134). The follower's bend and slew limit work against that curve and take
+0.019% FS off it. The OTA's finite gain and the leakage each move the INL by 0.001% FS or less.
+The tail belongs to the scaling error: three standard deviations of the scaled pair's current
+ratio, as the mismatch records below measured it, leave 0.015% FS, and the rest moves it by
+0.0003% FS or less.
+
+The model's INL over the eight charges is 0.134% FS against 0.098% FS on transistors at tt,
+and its tail 0.0007% FS against 0.011% FS. The model leaves out the pairs' tail nodes, whose
+capacitance delays each pair's current by about 1.9 us (the core's admittance from x to in
+falls from 500 fF at 1 MHz to 482 fF below 10 kHz, which a lag of that length in the pair's
+10 nS explains). The transistors' tail includes that lag, and how much of it the lag makes has
+not been measured. The shares above are the model's view of the sources it carries, and the
+totals on transistors stand in the first table.
 
 Noise
 -----

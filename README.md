@@ -38,7 +38,7 @@ The core is drawn as a common centroid in Magic from the kit's device generators
 
 ## Results
 
-The extracted column is from `signoff run signoff/channel.toml` at commit afa7eab. It simulates the drawn core, extracted with its capacitance by Magic, and the other four blocks as transistor netlists with junction areas and the estimated wire loads between blocks. It gives the worst figure over the six sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and ss_hot_res_high_caps_low (3.0 V, 70 C, res high and cap low), the worst crossing of the specification's ranges. The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup --schematic --samples 0` at the same commit, worst over the same corners.
+The extracted column is from `signoff run signoff/channel.toml` at commit e838bd1, whose circuits are those of afa7eab. It simulates the drawn core, extracted with its capacitance by Magic, and the other four blocks as transistor netlists with junction areas and the estimated wire loads between blocks. It gives the worst figure over the six sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and ss_hot_res_high_caps_low (3.0 V, 70 C, res high and cap low), the worst crossing of the specification's ranges. The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup model --schematic --samples 0` at the same commit, worst over the same corners. The datasheet, `doc/datasheet.rst`, gives every row at every corner with a third column from the Verilog-A model.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
@@ -55,8 +55,9 @@ The extracted column is from `signoff run signoff/channel.toml` at commit afa7ea
 | enc, estimated from .noise | at most 450 e- rms | 394.5 e- | 445.5 e- (ff_hot) | 445.3 e- | noise |
 | stability, worst loop | at least 60 deg | 69.9 deg | 68.8 deg (ff_cold) | 68.8 deg | stability |
 | startup | at most 50 ms | 14.2 ms | 15.8 ms (ff_cold) | 15.7 ms | startup |
+| model_agreement, the model's gain against the transistors' | at most 3% | 1.35% | 1.99% (ff_hot) | 2.85% (ff_hot) | model |
 
-Every row is met on the extracted core at every corner, and the faults check catches both planted faults. The worst figures of function, gain and INL come from the crossing corner, where C_F is low and `x` swings furthest. The schematic misses three rows there, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF. Its capacitors are therefore 5% small, so its gain reads about 2.4% high. The rows are judged on the extracted core.
+Every row is met on the extracted core at every corner, the faults check catches the three planted faults, and the run ends in SIGNOFF PASS. The worst figures of function, gain and INL come from the crossing corner, where C_F is low and `x` swings furthest. The schematic misses three rows there, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF. Its capacitors are therefore 5% small, so its gain reads about 2.4% high. The rows are judged on the extracted core.
 
 With every pair, tail and source unit of the core at full shot noise, which the kit's .noise gives only in part, the noise bench estimates 426.9 e- at tt and 472.2 e- at ff_hot (`enc_full_shot_e`). The decay constant at `out`, which the pole-zero setting downstream must follow, is 1.08 us at tt, 1.33 us at ss_cold, 1.39 us at ss_hot, 0.82 us at ff_cold, 0.86 us at ff_hot and 1.11 us at the crossing corner (function bench, extracted core).
 
@@ -64,7 +65,13 @@ With every pair, tail and source unit of the core at full shot noise, which the 
 
 The plot comes from a linearity run at tt on the extracted core. `make curves` draws it again from a fresh run, with the input noise spectrum, the ENC against shaping time and the overload recovery beside it in `doc/`.
 
-The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`; every row holds at all seven. `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`. `signoff/pending` lists what is not built yet: the Verilog-A model with its rows, the second circuit fault, the datasheet and the controlled fast reset.
+The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`; every row holds at all seven. `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`. `signoff/pending` lists what is not built yet: the controlled fast reset.
+
+## The model
+
+`model/channel.va` is the channel in Verilog-A for OpenVAF (`make model` compiles it to `build/model/channel.osdi`). The model bench, a command bench in `signoff/channel.toml`, takes its parameters at each corner from block simulations that it makes itself through the corner's header and the cells' netlists, with the core extracted: the channel's rest point, a sweep and AC runs of the core (the pairs' tails, slope factors, ratio error and the capacitors), a ramp and AC runs of the OTA, the follower's transfer and impedances, and R0 and C0. The fitting code is in `model/`, the block decks in `bench/model/`. It then runs the model and the transistors on the same charges and prints `gain_error_pct` for the row model_agreement and the model's 64-step `inl_pct` for the stretch row inl_model_stretch (0.30% FS at tt, against a stretch target of 0.05%). Its parameters stay in the run folder as `parameters.json`.
+
+The third planted circuit fault, `tests/faults/follower_sink_resistor_short.patch`, enters the follower's sink resistor at a tenth of its length. The power row fails at 2.90 mW, and the model bench's follower simulation reads the sink current as 598 uA instead of 104 uA (`signoff sim signoff/channel.toml model --corner tt` on a patched copy).
 
 ## Setting up and testing
 
@@ -77,9 +84,9 @@ make test
 
 `make` draws the core and runs the function and linearity benches at tt, printing their figures. `make test` runs the measurement tests (pytest), draws the core, then runs `signoff run` on each configuration in `signoff/` (`channel.toml` for the channel's rows and faults, `core.toml` for the drawn core's DRC, LVS and its own row), then prints `signoff/pending`. Each installs numpy, scipy, pytest and matplotlib into `.venv` first. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
-Records that are too long for CI have their own targets: `make crossings`, `make mismatch` (100 samples, `MISMATCH_JOBS` runs at a time), `make overload` (recovery from 1.2, 2.4 and 4.8 pC, from `signoff/records/records.toml`), `make curves` (after `make overload`) and `make layout_png`.
+`make test` compiles the model before the sign-off runs. Records that are too long for CI have their own targets: `make crossings`, `make mismatch` (100 samples, `MISMATCH_JOBS` runs at a time), `make sweep` (the model bench at every corner, with the 64-step sweep's residuals), `make budget` (the error budget on the model), `make pileup` (pile-up and rate on the model, with its transistor calibration), `make overload` (recovery from 1.2, 2.4 and 4.8 pC, from `signoff/records/records.toml`), `make curves` (after `make overload`), `make datasheet` (the datasheet's tables, after a fresh sign-off run, a schematic run and `make sweep`) and `make layout_png`.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), `ngspice`, `magic`, `make` and `python3` with `venv` (and the klayout Python module for `make layout_png`), with the SKY130 kit (sky130A) under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), `ngspice`, `openvaf`, `magic`, `make` and `python3` with `venv` (and the klayout Python module for `make layout_png`), with the SKY130 kit (sky130A) under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Wall times on this machine:
 
