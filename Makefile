@@ -14,8 +14,13 @@ MISMATCH_JOBS := 2
 OVERLOAD_RUN := $(SIGNOFF) sim signoff/records/records.toml overload --corner tt --samples 0 --out build/records/overload
 LINEARITY_RUN := $(SIGNOFF) sim signoff/channel.toml linearity --corner tt --samples 0 --out build/curves/linearity
 NOISE_RUN := $(SIGNOFF) sim signoff/channel.toml noise --corner tt --samples 0 --out build/curves/noise
+PILEUP_MODEL_RUN := $(SIGNOFF) sim signoff/channel.toml model --corner tt --samples 0 --out build/records/model_tt
+PILEUP_PAIR_RUN := $(SIGNOFF) sim signoff/records/records.toml pileup_pair --corner tt --samples 0 \
+	--out build/records/pileup_pair
+PILEUP_RUN := $(PYTHON) bench/pileup.py --model build/records/model_tt --transistor build/records/pileup_pair \
+	--out build/records/pileup
 
-.PHONY: all venv main model test pytest signoff pending crossings mismatch overload curves layout layout_png clean
+.PHONY: all venv main model test pytest signoff pending crossings mismatch overload curves pileup layout layout_png clean
 
 all: main
 
@@ -90,6 +95,15 @@ curves: venv layout
 	$(PYTHON) doc/curves.py noise build/curves/noise doc/noise_tt.png --command "$(NOISE_RUN)"
 	$(PYTHON) doc/curves.py enc_shaping build/curves/noise doc/enc_shaping_tt.png --command "$(NOISE_RUN)"
 	$(PYTHON) doc/curves.py overload build/records/overload doc/overload_tt.png --command "$(OVERLOAD_RUN)"
+
+# pile-up records on the model at tt, with their transistor calibration, outside CI; the PNGs are committed
+pileup: venv layout model
+	rm -rf build/records/model_tt build/records/pileup_pair build/records/pileup
+	$(PILEUP_MODEL_RUN)
+	$(PILEUP_PAIR_RUN)
+	$(PILEUP_RUN)
+	$(PYTHON) doc/pileup_curves.py build/records/pileup/results.json doc/pileup_tt.png doc/rate_tt.png \
+		--command "make pileup: $(PILEUP_RUN)"
 
 # the drawn core: build/layout/core.gds from its Magic script
 layout:

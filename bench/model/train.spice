@@ -1,0 +1,35 @@
+model bench: the Verilog-A channel, a train of charges from one operating point
+.include bench/fixture.spice
+
+xdetector in 0 detector charge=0
+nchannel in out 0 channel
+cadc out 0 5p
+.include charges.spice
+
+.model channel awake_channel
++ in_rest={in_rest} x_rest={x_rest} node0_rest={node0_rest} ref={ref} vload={vload}
++ ota_specific={ota_specific} ota_pinch={ota_pinch} ota_slope={ota_slope} ota_gout={ota_gout}
++ ota_pole1={ota_pole1} ota_pole2={ota_pole2} ota_up={ota_up} x_low={x_low} x_high={x_high}
++ pair_tail={pair_tail} pair_offset_current={pair_offset_current}
++ pair_offset_voltage={pair_offset_voltage} pair_slope={pair_slope}
++ n={n} scaling_error={scaling_error} scaled_offset_current={scaled_offset_current}
++ scaled_offset_voltage={scaled_offset_voltage} scaled_slope={scaled_slope}
++ c_f={c_f} c_cross={c_cross} r0={r0} c_in={c_in} c_x={c_x} c_node0={c_node0}
++ follower_offset={follower_offset} follower_gain={follower_gain}
++ follower_bend2={follower_bend2} follower_bend3={follower_bend3}
++ follower_gout={follower_gout} follower_sink={follower_sink}
++ c_gate_source={c_gate_source} c_out={c_out}
++ leakage={leakage}
+
+.nodeset v(in)={in_rest} v(out)={follower_offset}
+.csparam stop={stop}
+
+* Steps up to 50 us between charges, where only x's slow return moves (10 us gave the same
+* losses and x within 1 mV); the source's corners hold them at 1 to 2 ns through each peak.
+.control
+set filetype=ascii
+op
+tran 10n $&stop 0 50u
+write train.raw v(out) nchannel#x
+.endc
+.end
