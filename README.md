@@ -64,7 +64,7 @@ With every pair, tail and source unit of the core at full shot noise, which the 
 
 The plot comes from a linearity run at tt on the extracted core. `make curves` draws it again from a fresh run, with the input noise spectrum, the ENC against shaping time and the overload recovery beside it in `doc/`.
 
-The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`; every row holds at all seven. `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`. `signoff/pending` lists what is not built yet: the Verilog-A model with its rows, the second circuit fault, the datasheet and the controlled fast reset.
+The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`; every row holds at all seven. `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`. `make pileup` records pile-up and the rate ceiling on the model at tt, calibrated against one transistor run of two full-scale pulses 20 us apart, in `doc/pileup.rst`. The transistors lose 19.8% of the second pulse where the model loses 0.22%, so the model's pile-up figures are optimistic until it carries the bottom of the OTA's swing. `signoff/pending` lists what is not built yet: the Verilog-A model with its rows, the second circuit fault, the datasheet and the controlled fast reset.
 
 ## Setting up and testing
 
@@ -77,7 +77,7 @@ make test
 
 `make` draws the core and runs the function and linearity benches at tt, printing their figures. `make test` runs the measurement tests (pytest), draws the core, then runs `signoff run` on each configuration in `signoff/` (`channel.toml` for the channel's rows and faults, `core.toml` for the drawn core's DRC, LVS and its own row), then prints `signoff/pending`. Each installs numpy, scipy, pytest and matplotlib into `.venv` first. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
-Records that are too long for CI have their own targets: `make crossings`, `make mismatch` (100 samples, `MISMATCH_JOBS` runs at a time), `make overload` (recovery from 1.2, 2.4 and 4.8 pC, from `signoff/records/records.toml`), `make curves` (after `make overload`) and `make layout_png`.
+Records that are too long for CI have their own targets: `make crossings`, `make mismatch` (100 samples, `MISMATCH_JOBS` runs at a time), `make overload` (recovery from 1.2, 2.4 and 4.8 pC, from `signoff/records/records.toml`), `make curves` (after `make overload`), `make pileup` (the model's pile-up records with their transistor run, about 10 minutes) and `make layout_png`.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), `ngspice`, `magic`, `make` and `python3` with `venv` (and the klayout Python module for `make layout_png`), with the SKY130 kit (sky130A) under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -96,8 +96,8 @@ Wall times on this machine:
 |---|---|
 | `circuit/` | `channel.spice` and one file per block |
 | `bench/` | one ngspice deck per bench with its post script, the detector and reference fixture |
-| `measure/` | Python measurements: pulse fit, charge gain and INL, ENC weighting, loop gain, settling, overload recovery |
+| `measure/` | Python measurements: pulse fit, charge gain and INL, ENC weighting, loop gain, settling, overload recovery, pile-up |
 | `layout/` | `core.tcl`, the Magic script that draws the matched core (`make layout`) |
 | `signoff/` | `channel.toml`, `core.toml` (the drawn core), the locked limits files, `pending` |
 | `tests/` | pytest of `measure/` and the post scripts, `cases/`, `faults/` (deliberate test bugs as patches) |
-| `doc/` | design review table, error budget, design failure notes, the core's layout (`core_layout.rst`) |
+| `doc/` | design review table, error budget, design failure notes, the core's layout (`core_layout.rst`), pile-up and rate on the model (`pileup.rst`) |
