@@ -25,7 +25,10 @@ module awake_channel(in, out, vss);
     parameter real ota_pole1 = 16e6 from (0:inf);
     parameter real ota_pole2 = 230e6 from (0:inf);
     parameter real ota_up = 12e-6 from (0:inf);
-    parameter real x_low = 0.21;
+    // bottom of x's swing: extra current into x below x_low, over x_low_knee
+    parameter real x_low = 0.62;
+    parameter real x_low_conductance = 0.4e-3 from (0:inf);
+    parameter real x_low_knee = 0.05 from (0:inf);
     parameter real x_high = 3.3;
 
     // reset pair, current into in
@@ -65,7 +68,7 @@ module awake_channel(in, out, vss);
 
     // Each lag stage is an RC of time constant 1/(2 pi pole); g_lag only scales its current.
     localparam real g_lag = 1e-3;
-    // The swing limits of x act through a conductance that turns on within v_knee of each limit.
+    // The top of x's swing, the supply, acts through a conductance that turns on within v_knee.
     localparam real g_clamp = 1e-3;
     localparam real v_knee = 0.02;
     // the OTA's output current bends over to ota_up within i_knee
@@ -116,7 +119,9 @@ module awake_channel(in, out, vss);
         I(lag2, vss) <+ g_lag * (V(lag2, vss) - V(lag1, vss)) + g_lag / (`M_TWO_PI * ota_pole2) * ddt(V(lag2, vss));
 
         // swing limits of x
-        I(x, vss) <+ g_clamp * (softplus(V(x, vss) - x_high, v_knee) - softplus(x_low - V(x, vss), v_knee));
+        // Below x_low the folding cascode leaves saturation and the OTA's output gives up its gain.
+        I(x, vss) <+ g_clamp * softplus(V(x, vss) - x_high, v_knee)
+            - x_low_conductance * softplus(x_low - V(x, vss), x_low_knee);
 
         // reset pair
         pair = pair_offset_current

@@ -7,7 +7,7 @@ import numpy as np
 
 from measure import MeasurementError
 
-from .fit import capacitance, fit_input_device, fit_pair, polynomial_fit, resistance, two_pole_fit
+from .fit import capacitance, fit_input_device, fit_pair, fit_swing_limit, polynomial_fit, resistance, two_pole_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 SCALE = 10  # units of the scaled pair for one of the reset pair
@@ -125,14 +125,19 @@ def ota_parameters(simulator, rest, temp_c):
     if not gout > 0:
         raise MeasurementError("ota: no output conductance")
     c_x = -capacitance(output_frequency[k1m], output[k1m], "OTA output")
-    # the rising part of the ramp, from 2 us
+    # the rising part of in's ramp, from 2 us to 12 us
     time = _real(plots, "ota_ramp.raw", "time", name)
-    rising = time > 2.05e-6
+    rising = (time > 2.05e-6) & (time <= 12e-6)
     step = _real(plots, "ota_ramp.raw", "v(in)", name)[rising] - rest["in_rest"]
     current = _real(plots, "ota_ramp.raw", "i(vx)", name)[rising]
     # as in falls, x's current rises until the folding cascode cuts off and the load's current is all
     up = float(np.max(current))
     device = fit_input_device(step, current, up, gm, temp_c, "OTA input device")
+    # x's ramp from 13 us, in order of rising x
+    falling = time > 13.05e-6
+    x_ramp = _real(plots, "ota_ramp.raw", "v(x)", name)[falling][::-1]
+    limit = fit_swing_limit(x_ramp, _real(plots, "ota_ramp.raw", "i(vx)", name)[falling][::-1], gout,
+                            rest["x_rest"], "bottom of x's swing")
     swing = simulator.run("ota_swing", "ota_swing", rest, ["ota_swing.raw"])
     x = _real(swing, "ota_swing.raw", "v(x)", "ota swing")
     return {
@@ -145,8 +150,10 @@ def ota_parameters(simulator, rest, temp_c):
         "ota_pinch": device.pinch,
         "ota_slope": device.slope,
         "ota_rest_current": device.rest,
-        "x_low": float(np.min(x)),
-        "x_high": float(np.max(x)),
+        "x_low": limit.low,
+        "x_low_conductance": limit.conductance,
+        "x_low_knee": limit.knee,
+        "x_high": float(x[0]),
         "ota_c_in": c_in,
         "ota_c_x": c_x,
     }
@@ -205,7 +212,7 @@ def channel_parameters(simulator, temp_c):
     wires = wire_loads((ROOT / "circuit" / "channel.spice").read_text())
     model = {key: rest[key] for key in ("in_rest", "x_rest", "node0_rest", "ref", "vload")}
     for key in (
-        "ota_specific", "ota_pinch", "ota_slope", "ota_gout", "ota_pole1", "ota_pole2", "ota_up", "x_low", "x_high",
+        "ota_specific", "ota_pinch", "ota_slope", "ota_gout", "ota_pole1", "ota_pole2", "ota_up", "x_low", "x_low_conductance", "x_low_knee", "x_high",
         "pair_tail", "pair_offset_current", "pair_offset_voltage", "pair_slope",
         "n", "scaling_error", "scaled_offset_current", "scaled_offset_voltage", "scaled_slope",
         "c_f", "c_cross", "r0",

@@ -157,6 +157,52 @@ def fit_input_device(step, current, up, transconductance, temp_c, name="input de
     return InputDeviceFit(k, pinch, slope, float(input_device_current(0.0, k, pinch, slope * width)))
 
 
+@dataclass
+class SwingLimit:
+    """Extra current into x = conductance * knee * ln(1 + exp((low - x) / knee))."""
+
+    low: float
+    conductance: float
+    knee: float
+
+
+def softplus_current(x, low, conductance, knee):
+    return conductance * knee * np.logaddexp(0.0, (low - x) / knee)
+
+
+def fit_swing_limit(x, current, output_conductance, rest, name="swing limit"):
+    """The bottom of a stage's output swing, from its output current as x falls with its input at rest.
+
+    current flows into x; above the limit it is output_conductance * (rest - x), and below the
+    limit the extra current grows as the stage loses its gain.
+    """
+    x, current = checked_series(x, current, name, what="x")
+    extra = current - output_conductance * (rest - x)
+    largest = float(np.max(extra))
+    # within 0.5 V of rest the extra current must be a hundredth of what it grows to
+    upper = x > rest - 0.5
+    if not np.any(upper) or not largest > 100 * float(np.max(np.abs(extra[upper]))):
+        raise MeasurementError(f"{name}: x does not reach the bottom of its swing")
+    unit = largest
+
+    def model(x, low, conductance, knee):
+        return softplus_current(x, low, conductance * unit, knee) / unit
+
+    slope = -np.gradient(extra, x)
+    guess = [float(x[np.argmax(extra > 0.05 * largest)]) if np.any(extra > 0.05 * largest) else float(x[0]),
+             float(np.max(slope)) / unit, 0.05]
+    try:
+        values, _ = curve_fit(model, x, extra / unit, p0=guess, bounds=([0, 0, 1e-3], [rest, np.inf, 0.5]),
+                              maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasurementError(f"{name}: fit failed: {error}") from None
+    low, conductance, knee = float(values[0]), float(values[1]) * unit, float(values[2])
+    worst = float(np.max(np.abs(softplus_current(x, low, conductance, knee) - extra)))
+    if worst > 0.1 * largest:
+        raise MeasurementError(f"{name}: fit misses by {worst:.3g} A")
+    return SwingLimit(low, conductance, knee)
+
+
 def polynomial_fit(x, y, centre, low, high, order=3, name="transfer"):
     """Coefficients c0, c1, ... of y against (x - centre) between low and high."""
     x, y = checked_series(x, y, name, what="input")

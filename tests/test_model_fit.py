@@ -187,3 +187,24 @@ def test_read_columns(tmp_path):
         read_columns(path, 2)
     with pytest.raises(MeasurementError, match="no such file"):
         read_columns(tmp_path / "none.csv", 2)
+
+
+# bottom of x's swing
+
+def test_swing_limit_known_answer():
+    from model.fit import fit_swing_limit, softplus_current
+
+    x = np.linspace(0.15, 2.6, 400)
+    current = 2.6e-7 * (2.6 - x) + softplus_current(x, 0.51, 4.3e-4, 0.086)
+    limit = fit_swing_limit(x, current, 2.6e-7, 2.6)
+    assert limit.low == pytest.approx(0.51, abs=2e-3)
+    assert limit.conductance == pytest.approx(4.3e-4, rel=1e-2)
+    assert limit.knee == pytest.approx(0.086, rel=2e-2)
+
+
+def test_swing_limit_refuses_a_ramp_that_stops_short():
+    from model.fit import fit_swing_limit
+
+    x = np.linspace(1.5, 2.6, 100)
+    with pytest.raises(MeasurementError, match="bottom of its swing"):
+        fit_swing_limit(x, 2.6e-7 * (2.6 - x), 2.6e-7, 2.6)

@@ -1,4 +1,4 @@
-model bench: the OTA's output swing with x free
+model bench: the top of the OTA's output swing, with x free and in 50 mV below rest
 .include bench/fixture.spice
 
 vdd vdd 0 {vdd}
@@ -6,12 +6,12 @@ xreference vdd ibias reference
 xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload bias
 xota in x vdd 0 vbp vcp vcn vbn ota
 
-vin in inrest dc 0
+vin in inrest dc -0.05
 vinrest inrest 0 dc {in_rest}
 
 .control
 set filetype=ascii
-dc vin -0.05 0.05 1m
+op
 write ota_swing.raw v(in) v(x)
 .endc
 .end

@@ -8,7 +8,8 @@ cadc out 0 5p
 .model channel awake_channel
 + in_rest={in_rest} x_rest={x_rest} node0_rest={node0_rest} ref={ref} vload={vload}
 + ota_specific={ota_specific} ota_pinch={ota_pinch} ota_slope={ota_slope} ota_gout={ota_gout}
-+ ota_pole1={ota_pole1} ota_pole2={ota_pole2} ota_up={ota_up} x_low={x_low} x_high={x_high}
++ ota_pole1={ota_pole1} ota_pole2={ota_pole2} ota_up={ota_up}
++ x_low={x_low} x_low_conductance={x_low_conductance} x_low_knee={x_low_knee} x_high={x_high}
 + pair_tail={pair_tail} pair_offset_current={pair_offset_current}
 + pair_offset_voltage={pair_offset_voltage} pair_slope={pair_slope}
 + n={n} scaling_error={scaling_error} scaled_offset_current={scaled_offset_current}
