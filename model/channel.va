@@ -1,6 +1,6 @@
 // awake-charge channel: behavioural model
-// Every parameter comes from block simulations at one corner (bench/model.py); the defaults are
-// typical values that only let the module compile and run on its own.
+// Every parameter comes from block simulations at one corner (bench/channel_model.py), and every
+// deck sets them all; the defaults are typical values that only let the module compile.
 
 `include "constants.vams"
 `include "disciplines.vams"

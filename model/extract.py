@@ -11,7 +11,7 @@ from .fit import capacitance, fit_input_device, fit_pair, fit_swing_limit, polyn
 
 ROOT = Path(__file__).resolve().parents[1]
 SCALE = 10  # units of the scaled pair for one of the reset pair
-FOLLOWER_SOURCE = 10e-3  # the follower device's pull-up, far beyond any edge the channel makes
+OFFSET_LIMIT = 0.06  # V, the most that x may sit from ref at rest
 WIRE = re.compile(r"^\s*(cwire_\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -64,7 +64,10 @@ def rest_point(simulator):
         "ref": _real(plots, raw, "v(xchannel.ref)", name)[0],
         "vload": _real(plots, raw, "v(xchannel.vload)", name)[0],
     }
-    return {key: float(value) for key, value in point.items()}
+    point = {key: float(value) for key, value in point.items()}
+    if abs(point["x_rest"] - point["ref"]) > OFFSET_LIMIT:
+        raise MeasurementError(f"operating point: x sits {1e3 * (point['x_rest'] - point['ref']):.1f} mV from ref")
+    return point
 
 
 def core_parameters(simulator, rest, temp_c):
@@ -174,11 +177,13 @@ def follower_parameters(simulator, rest):
     c_gate_source = held - c_node0
     impedance = _value(plots, "follower_output.raw", "v(out)", name)[0]
     admittance = 1 / impedance
-    sink = simulator.run("follower_sink", "follower_sink", rest, ["follower_sink.raw"])
-    # the holding source takes the sink's current out of its positive terminal
-    sink_current = float(-np.real(_value(sink, "follower_sink.raw", "i(vout)", "follower sink")[0]))
-    if not sink_current > 0:
-        raise MeasurementError("follower: no sink current")
+    limits = simulator.run("follower_sink", "follower_sink", rest, ["follower_sink.raw", "follower_source.raw"])
+    # the holding source gives the sink's current out of its positive terminal, and takes in what
+    # the follower device gives with 0.3 V across it
+    sink_current = float(-np.real(_value(limits, "follower_sink.raw", "i(vout)", "follower sink")[0]))
+    source_current = float(np.real(_value(limits, "follower_source.raw", "i(vout)", "follower source")[0]))
+    if not sink_current > 0 or not source_current > 0:
+        raise MeasurementError(f"follower: limits {sink_current:.3g} A down, {source_current:.3g} A up")
     return {
         "follower_offset": offset,
         "follower_gain": gain,
@@ -186,6 +191,7 @@ def follower_parameters(simulator, rest):
         "follower_bend3": bend3,
         "follower_gout": float(np.real(admittance)),
         "follower_sink": sink_current,
+        "follower_source": source_current,
         "c_out": float(np.imag(admittance)) / (2 * np.pi * float(np.real(frequency))) - c_gate_source,
         "c_gate_source": c_gate_source,
         "follower_c_node0": c_node0,
@@ -217,7 +223,7 @@ def channel_parameters(simulator, temp_c):
         "n", "scaling_error", "scaled_offset_current", "scaled_offset_voltage", "scaled_slope",
         "c_f", "c_cross", "r0",
         "follower_offset", "follower_gain", "follower_bend2", "follower_bend3",
-        "follower_gout", "follower_sink", "c_out", "c_gate_source",
+        "follower_gout", "follower_sink", "follower_source", "c_out", "c_gate_source",
     ):
         model[key] = blocks[key]
     # each node's capacitance to ground, summed over the blocks on it and its wire

@@ -10,7 +10,11 @@ from measure import MeasurementError, read_raw
 ROOT = Path(__file__).resolve().parents[1]
 
 # ngspice prints these for a run that must not count
-FAILURE = re.compile(r"^\s*(error|fatal|.*singular matrix|.*timestep too small|.*no convergence)", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*(error|fatal|.*singular matrix|.*timestep too small|.*no convergence|.*model issue)",
+                     re.IGNORECASE)
+# the parameters of the Verilog-A module, and the names that a deck's .model card sets
+MODULE_PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)", re.MULTILINE)
+CARD_PARAMETER = re.compile(r"(\w+)\s*=\s*\{\s*(\w+)\s*\}")
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 LIMIT_RUNS = 1  # one ngspice process at a time in each run folder
 
@@ -67,6 +71,8 @@ class Simulator:
             if not source.is_file():
                 raise MeasurementError(f"{source}: no such deck")
             body = source.read_text()
+        if self.osdi is not None:
+            check_card((ROOT / "model" / "channel.va").read_text(), body, name)
         path = self.folder / f"{name}.spice"
         path.write_text(self.deck_text(body, parameters or {}))
         log = self.folder / f"{name}.log"
@@ -80,6 +86,24 @@ class Simulator:
         text = log.read_text(errors="replace")
         check_log(text, f"{name} ({log})", status)
         return {raw: read_raw(self.folder / raw) for raw in raws}
+
+
+def check_card(module_text, deck_text, name="deck"):
+    """Every parameter of the module set by the deck's .model card from a parameter of the same name.
+
+    ngspice would run an unset parameter on the module's default and only warn of a misspelt one.
+    """
+    module = set(MODULE_PARAMETER.findall(module_text))
+    if not module:
+        raise MeasurementError(f"{name}: the module declares no parameter")
+    card = "\n".join(line for line in deck_text.splitlines() if line.lstrip().startswith(("+", ".model")))
+    pairs = CARD_PARAMETER.findall(card)
+    unknown = sorted(key for key, _ in pairs if key not in module)
+    renamed = sorted(key for key, value in pairs if key != value)
+    missing = sorted(module - {key for key, _ in pairs})
+    for problem, names in (("sets unknown", unknown), ("renames", renamed), ("leaves unset", missing)):
+        if names:
+            raise MeasurementError(f"{name}: its .model card {problem} {', '.join(names)}")
 
 
 def check_log(text, name, status=0):

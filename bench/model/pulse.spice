@@ -17,7 +17,7 @@ cadc out 0 5p
 + c_f={c_f} c_cross={c_cross} r0={r0} c_in={c_in} c_x={c_x} c_node0={c_node0}
 + follower_offset={follower_offset} follower_gain={follower_gain}
 + follower_bend2={follower_bend2} follower_bend3={follower_bend3}
-+ follower_gout={follower_gout} follower_sink={follower_sink}
++ follower_gout={follower_gout} follower_sink={follower_sink} follower_source={follower_source}
 + c_gate_source={c_gate_source} c_out={c_out}
 + leakage={leakage}
 
