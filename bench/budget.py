@@ -44,7 +44,8 @@ def variants(parameters, figures, temp_c):
         ("nominal", "the model as fitted", {}),
         ("ideal buffer", "follower without bend or slew limit", {
             "follower_bend2": 0.0, "follower_bend3": 0.0, "follower_sink": 10e-3}),
-        ("infinite OTA gain", "no output conductance", {"ota_gout": 1e-15}),
+        # a thousandth rather than none: with none the operating point's matrix is singular
+        ("OTA gain x1000", "output conductance a thousandth", {"ota_gout": parameters["ota_gout"] * 1e-3}),
         ("linear OTA input", "input device square-law, same g_m", linear_input_device(parameters, figures, temp_c)),
         ("leakage +0.5 nA", "detector leakage into in", {"leakage": LEAKAGE}),
         ("leakage -0.5 nA", "detector leakage out of in", {"leakage": -LEAKAGE}),
@@ -57,7 +58,8 @@ def run_variant(simulator, parameters, name):
     pulses = []
     for k, charge in enumerate(CHARGES, 1):
         run = dict(parameters, charge=charge * 1e-12, stop=STOP)
-        plot = simulator.run("pulse", f"budget_{k}", run, ["pulse.raw"])["pulse.raw"][0]
+        slug = name.replace(" ", "_").replace("+", "plus").replace("-", "minus").replace(".", "p").replace("%", "")
+        plot = simulator.run("pulse", f"{slug}_{k}", run, ["pulse.raw"])["pulse.raw"][0]
         pulses.append(measure_pulse(plot["time"].real, plot["v(out)"].real, START, name=f"{name} at {charge} pC"))
     line = charge_gain(CHARGES[1:], [p.amplitude for p in pulses[1:]], full_charge=FULL_CHARGE)
     tail = max(100 * p.tail_error / line.full_scale for p in pulses)

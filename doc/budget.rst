@@ -72,71 +72,71 @@ charges from 0.075 pC as on transistors, and the tail with the same fit.
      - Tail share
    * - Nominal model
      - as fitted at tt
-     - 0.8420
-     - 0.134
+     - 0.8419
+     - 0.135
      -
      - 0.0007
      -
    * - Buffer made ideal
      - follower without bend or slew limit
      - 0.8403
-     - 0.152
-     - -0.019
+     - 0.153
+     - -0.018
      - 0.0007
      - 0.0000
-   * - OTA gain made infinite
-     - no output conductance
-     - 0.8439
-     - 0.133
+   * - OTA gain made 1000 times larger
+     - output conductance a thousandth
+     - 0.8438
+     - 0.134
      - +0.001
-     - 0.0010
-     - -0.0003
+     - 0.0009
+     - -0.0002
    * - OTA input made linear
      - input device square-law with the same g_m
-     - 0.8469
-     - 0.075
+     - 0.8468
+     - 0.077
      - +0.058
      - 0.0007
      - 0.0000
    * - Leakage +0.5 nA
      - detector leakage into in
-     - 0.8420
-     - 0.133
-     - -0.001
+     - 0.8419
+     - 0.134
+     - 0.000
      - 0.0008
-     - +0.0002
+     - +0.0001
    * - Leakage -0.5 nA
      - detector leakage out of in
-     - 0.8420
-     - 0.135
+     - 0.8419
+     - 0.136
      - +0.001
      - 0.0010
      - +0.0003
    * - Scaling error +7.5%
      - scaled pair three standard deviations strong
-     - 0.8420
-     - 0.134
-     - +0.000
+     - 0.8419
+     - 0.135
+     - 0.000
      - 0.0156
      - +0.0149
    * - Scaling error -7.5%
      - scaled pair three standard deviations weak
-     - 0.8420
-     - 0.133
-     - -0.000
+     - 0.8419
+     - 0.134
+     - 0.000
      - 0.0152
      - +0.0145
 
 A share is the nominal figure less the variant's where the variant takes a source out, and the
 variant's less the nominal where it puts one in. Most of the model's INL comes from the OTA's
 input device, whose current bends over as the largest pulses cut it by about 40% while x
-slews (0.058% FS of 0.134). The follower's bend and slew limit work against that curve and take
-0.019% FS off it. The OTA's finite gain and the leakage each move the INL by 0.001% FS or less.
+slews (0.058% FS of 0.135). The follower's bend and slew limit work against that curve and take
+0.018% FS off it. The OTA's finite gain and the leakage each move the INL by 0.001% FS or less.
 The tail belongs to the scaling error: three standard deviations of the scaled pair's current
 ratio, as the mismatch records below measured it, leave 0.015% FS, and the rest moves it by
 0.0003% FS or less.
 
-The model's INL over the eight charges is 0.134% FS against 0.098% FS on transistors at tt,
+The model's INL over the eight charges is 0.135% FS against 0.098% FS on transistors at tt,
 and its tail 0.0007% FS against 0.011% FS. The model leaves out the pairs' tail nodes, whose
 capacitance delays each pair's current by about 1.9 us (the core's admittance from x to in
 falls from 500 fF at 1 MHz to 482 fF below 10 kHz, which a lag of that length in the pair's

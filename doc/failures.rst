@@ -280,5 +280,18 @@ error to 1.8%. Two further steps each removed part of what was left:
   run held.
 
 At full scale the model is still slower than the transistors by about 10 ns to its peak, and
-its gain is 1% low there. The model bench reads the gain error between 0.15 and 0.45 pC as
-0.7% to 1.9% over the six corners.
+its gain is 1% low there. The gain error between 0.15 and 0.45 pC over the six corners is in
+the datasheet.
+
+The model kept its gain below the OTA's swing
+---------------------------------------------
+
+The model first took the bottom of x's swing as the lowest x of a DC sweep with x free and in
+50 mV above rest, 0.21 V at tt. The OTA's gain, however, collapses near 0.5 to 0.8 V, where the
+folding cascode leaves saturation. A review ran 1.2 pC through both: the model's pulse read
+9.8% above the transistors' at tt, and the pile-up calibration of two full-scale pulses 20 us
+apart lost 0.22% of the second pulse on the model against 19.8% on transistors. The OTA's
+block deck now ramps x from rest to 0.15 V with in at rest, and the model bench fits the extra
+current that the OTA lets into x below its swing as a softplus of x: 0.514 V, 0.43 mS and an
+86 mV knee at tt. The model then reads 0.925 V at 1.2 pC against 0.916 V on transistors, and
+loses 18.2% of the second pulse at 20 us.

@@ -24,8 +24,8 @@ of the extracted core and the other blocks' schematics. It then runs the transis
 ``signoff sim signoff/records/records.toml pileup_pair --corner tt --samples 0 --out build/records/pileup_pair``.
 ``bench/pileup.py`` runs the model with those parameters, two ngspice processes at a time, and
 writes ``build/records/pileup/results.json`` and ``summary.txt``. ``doc/pileup_curves.py`` draws
-the two plots below from the results. The run recorded here took 9 minutes 40 seconds on this
-machine, of which the 135 model runs took 460 seconds and the transistor pair about 30 seconds.
+the two plots below from the results. The run recorded here took about 11 minutes on this machine while
+other runs shared it, of which the 135 model runs took 534 seconds.
 
 Definitions
 -----------
@@ -94,33 +94,31 @@ Two full-scale pulses
      - Loss crosses 0.2% FS
      - Loss at 20 us (% FS)
      - Lowest x at 20 us (V)
-     - Lowest x stays above 0.50 V down to
    * - 0
-     - 19.95 us (0.226% FS)
-     - 25.12 us (0.159% FS)
-     - 21.8 us
-     - 0.224
-     - 0.257
-     - 158.5 us
-   * - +0.5
-     - 79.43 us (0.374% FS)
-     - 100 us (0.177% FS)
-     - 97.3 us
-     - 1.99
-     - 0.228
+     - 316.2 us
      - 398.1 us
+     - 352 us
+     - 18.19
+     - 0.503
+   * - +0.5
+     - 631.0 us
+     - 794.3 us
+     - 753 us
+     - 22.56
+     - 0.481
    * - -0.5
-     - none down to 10 us (0.064% FS at 10 us)
-     - none
-     - none
-     - 0.043
-     - 0.318
-     - 100 us
+     - 199.5 us
+     - 251.2 us
+     - 215 us
+     - 14.06
+     - 0.528
 
-On the model the second pulse loses charge below about 22 us at 0 nA and below about 97 us at
-+0.5 nA. At -0.5 nA the pair removes up to 1.5 nA and no spacing down to 10 us loses charge.
-The loss grows steadily as the spacing shrinks at every leakage. A lone pulse is 506.9 mV high
-on the model at every leakage, within 0.01%.
+On the model the second full-scale pulse loses charge when it comes less than about 350 us
+after the first at 0 nA, 750 us at +0.5 nA and 215 us at -0.5 nA. The first pulse leaves x
+1.18 V below rest, and the OTA keeps its gain only down to about 0.9 V at tt, so a second pulse
+finds room for less than half of full scale until the pair has taken most of the first
+away. The loss grows steadily as the spacing shrinks at every leakage. A lone pulse is 506.9 mV
+high on the model at every leakage, within 0.01%.
 
 .. image:: pileup_tt.png
 
@@ -141,25 +139,16 @@ Calibration against transistors
      - 19.83
      - 0.500
    * - Model
-     - 506.93
-     - 505.79
-     - 0.224
-     - 0.257
+     - 506.88
+     - 414.68
+     - 18.19
+     - 0.503
 
-The calibration fails. At the spacing where the model's second pulse just loses charge, the
-transistors lose a fifth of it. The model's ``x`` falls 0.24 V further than the transistors'
-before it clips. The cause is the model's lower limit of ``x``. The model bench takes
-``x_low`` as the lowest ``x`` of its OTA swing sweep (``ota_swing``, ``x`` free), 0.211 V, which
-the OTA reaches only with ``in`` 50 mV above its rest point. In the same sweep ``x`` is already
-at 0.515 V with ``in`` 5 mV above rest, so below about 0.5 V the OTA's gain collapses and the
-loop loses its hold on ``in``. The model's pile-up records are therefore optimistic, and review
-finding M4 stays open until the model carries that part of the swing.
-
-The last column of the table above reads the model's records with the transistors' floor. It
-gives the shortest spacing at which the model's ``x`` stays above the 0.50 V that the
-transistor run reached. On that reading the second pulse would lose charge below about 130 to
-160 us at 0 nA, 320 to 400 us at +0.5 nA and 80 to 100 us at -0.5 nA. This is an estimate from
-the model and one transistor point, not a transistor result.
+The model loses 18.2% FS of the second pulse where the transistors lose 19.8%, and its x stops
+3 mV above the transistors'. The model bench takes the bottom of x's swing from a ramp of x in
+the OTA's block simulation, and the model lets the OTA's gain go as the transistors do. An
+earlier model took it from the OTA's rail (0.21 V) and lost only 0.22% here; the design failure
+notes keep that case.
 
 Poisson trains
 --------------
@@ -172,49 +161,51 @@ Poisson trains
      - Lowest x at the ceiling (V)
      - First losing rate (kcps)
      - Judged pulses that lose charge there
+     - Rate at which 1% of judged pulses lose charge (kcps)
      - (1 nA - leakage) / 0.3 pC (kcps)
-     - Lowest x stays above 0.50 V up to (kcps)
    * - 0
-     - 1.00
-     - 0.425
-     - 1.19
-     - 1 of 993, worst 0.26% FS
-     - 3.33
-     - 0.84
-   * - +0.5
-     - 0.50
-     - 0.386
-     - 0.59
-     - 1 of 997, worst 0.86% FS
-     - 1.67
      - 0.42
+     - 1.019
+     - 0.50
+     - 1 of 997, worst 0.28% FS
+     - 0.97
+     - 3.33
+   * - +0.5
+     - below 0.25
+     - 0.843 at 0.25 kcps
+     - 0.25, the lowest of the grid
+     - 1 of 1000, worst 0.45% FS
+     - 0.45
+     - 1.67
    * - -0.5
-     - 1.68
-     - 0.354
-     - 2.00
-     - 2 of 989, worst 2.7% FS
+     - 0.71
+     - 0.981
+     - 0.84
+     - 1 of 994, worst 0.38% FS
+     - 1.52
      - 5.0
-     - 1.41
 
-The rate ceilings on the model are 1.0 kcps at 0 nA, 0.50 kcps at +0.5 nA and 1.68 kcps at
--0.5 nA, a third or less of the architecture's estimate that the mean signal current must stay
-below 1 nA less the leakage (1.7 kcps at +0.5 nA for 0.3 pC). That estimate is the rate at
-which ``x`` runs away for good, because the pair can no longer keep up on average. Poisson
-trains bring bunches of pulses long before that, and a bunch that takes ``x`` to the bottom of
-its range loses charge. The first losses come at about 0.36 of the estimate at 0 and +0.5 nA
-and 0.40 at -0.5 nA. The ceiling depends on the length of the train, because a longer train
-holds rarer bunches, so a train of more than 1000 pulses would give a lower ceiling. With the
-transistors' floor of 0.50 V in place of the model's, the ceilings would fall to about 0.84,
-0.42 and 1.41 kcps, again an estimate.
+The rate ceilings on the model, the highest rate at which no judged pulse of the 1000 loses
+charge, are 0.42 kcps at 0 nA and 0.71 kcps at -0.5 nA. At +0.5 nA one judged pulse loses
+0.45% FS already at 0.25 kcps, the lowest rate of the grid, so the ceiling there lies below it:
+a failing record, kept as it came. The ceilings are a seventh to a fourth of the architecture's
+estimate that the mean signal current must stay below 1 nA less the leakage (1.7 kcps at
++0.5 nA for 0.3 pC). That estimate is the rate at which x runs away for good, because the pair
+can no longer keep up on average. Poisson trains bring bunches of pulses long before that, and
+a bunch that takes x below about 0.9 V loses charge. The ceiling depends on the length of the
+train, because a longer train holds rarer bunches. The rate at which one judged pulse in a
+hundred loses charge (interpolated in log rate between the grid's points) depends less on the
+length: 0.97 kcps at 0 nA, 0.45 kcps at +0.5 nA and 1.52 kcps at -0.5 nA.
 
 From 3.4 kcps at 0 nA, 1.7 kcps at +0.5 nA and 5.7 kcps at -0.5 nA, close to the estimates,
-nine in ten judged pulses or more lose charge, most of them whole (50% FS, all of their 0.3 pC). The model's ``x`` then falls to 9 mV, below its
-own ``x_low`` of 0.21 V, because the clamp that holds ``x`` (1 mS) is weaker than the OTA's
-pull-down of about 200 uA. This does not change which pulses lose charge, but the model's
+nine in ten judged pulses or more lose charge, most of them whole. The model's x then falls to
+41 mV, well below the 0.5 V where the transistors stopped in the calibration run, because the
+current that holds x at the bottom of its swing (0.43 mS over an 86 mV knee) is weaker than the
+OTA's pull-down of about 200 uA. This does not change which pulses lose charge, but the model's
 recovery from such a burst is not to be trusted.
 
 .. image:: rate_tt.png
 
-Both plots are from ``make pileup`` at commit 33e8b7a, on the model with parameters from the
+Both plots are from ``make pileup`` at commit 3339d16, on the model with parameters from the
 model bench on the extracted core at tt. The transistor point is from the pileup_pair bench on
 the extracted core at tt.

@@ -38,7 +38,7 @@ The core is drawn as a common centroid in Magic from the kit's device generators
 
 ## Results
 
-The extracted column is from `signoff run signoff/channel.toml` at commit e838bd1, whose circuits are those of afa7eab. It simulates the drawn core, extracted with its capacitance by Magic, and the other four blocks as transistor netlists with junction areas and the estimated wire loads between blocks. It gives the worst figure over the six sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and ss_hot_res_high_caps_low (3.0 V, 70 C, res high and cap low), the worst crossing of the specification's ranges. The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup model --schematic --samples 0` at the same commit, worst over the same corners. The datasheet, `doc/datasheet.rst`, gives every row at every corner with a third column from the Verilog-A model.
+The extracted column is from `signoff run signoff/channel.toml` at commit 3339d16, whose circuits are those of afa7eab. It simulates the drawn core, extracted with its capacitance by Magic, and the other four blocks as transistor netlists with junction areas and the estimated wire loads between blocks. It gives the worst figure over the six sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and ss_hot_res_high_caps_low (3.0 V, 70 C, res high and cap low), the worst crossing of the specification's ranges. The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup model --schematic --samples 0` at the same commit, worst over the same corners. The datasheet, `doc/datasheet.rst`, gives every row at every corner with a third column from the Verilog-A model.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The extracted column is from `signoff run signoff/channel.toml` at commit e838bd
 | enc, estimated from .noise | at most 450 e- rms | 394.5 e- | 445.5 e- (ff_hot) | 445.3 e- | noise |
 | stability, worst loop | at least 60 deg | 69.9 deg | 68.8 deg (ff_cold) | 68.8 deg | stability |
 | startup | at most 50 ms | 14.2 ms | 15.8 ms (ff_cold) | 15.7 ms | startup |
-| model_agreement, the model's gain against the transistors' | at most 3% | 1.35% | 1.99% (ff_hot) | 2.85% (ff_hot) | model |
+| model_agreement, the model's gain against the transistors' | at most 3% | 1.36% | 2.00% (ff_hot) | 2.86% (ff_hot) | model |
 
 Every row is met on the extracted core at every corner, the faults check catches the three planted faults, and the run ends in SIGNOFF PASS. The worst figures of function, gain and INL come from the crossing corner, where C_F is low and `x` swings furthest. The schematic misses three rows there, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF. Its capacitors are therefore 5% small, so its gain reads about 2.4% high. The rows are judged on the extracted core.
 
@@ -69,7 +69,7 @@ The crossings that the sign-off corners leave out are run by `make crossings` an
 
 ## The model
 
-`model/channel.va` is the channel in Verilog-A for OpenVAF (`make model` compiles it to `build/model/channel.osdi`). The model bench, a command bench in `signoff/channel.toml`, takes its parameters at each corner from block simulations that it makes itself through the corner's header and the cells' netlists, with the core extracted: the channel's rest point, a sweep and AC runs of the core (the pairs' tails, slope factors, ratio error and the capacitors), a ramp and AC runs of the OTA, the follower's transfer and impedances, and R0 and C0. The fitting code is in `model/`, the block decks in `bench/model/`. It then runs the model and the transistors on the same charges and prints `gain_error_pct` for the row model_agreement and the model's 64-step `inl_pct` for the stretch row inl_model_stretch (0.30% FS at tt, against a stretch target of 0.05%). Its parameters stay in the run folder as `parameters.json`.
+`model/channel.va` is the channel in Verilog-A for OpenVAF (`make model` compiles it to `build/model/channel.osdi`). The model bench, a command bench in `signoff/channel.toml`, takes its parameters at each corner from block simulations that it makes itself through the corner's header and the cells' netlists, with the core extracted: the channel's rest point, a sweep and AC runs of the core (the pairs' tails, slope factors, ratio error and the capacitors), a ramp and AC runs of the OTA, the follower's transfer and impedances, and R0 and C0. The fitting code is in `model/`, the block decks in `bench/model/`. It then runs the model and the transistors on the same charges and prints `gain_error_pct` for the row model_agreement and the model's 64-step `inl_pct` for the stretch row inl_model_stretch (0.30% FS at tt, against a stretch target of 0.05%). The model bench and the pile-up record were reviewed by a reader who had no part in them, and the findings are in `doc/design_review.rst`. Its parameters stay in the run folder as `parameters.json`.
 
 The third planted circuit fault, `tests/faults/follower_sink_resistor_short.patch`, enters the follower's sink resistor at a tenth of its length. The power row fails at 2.90 mW, and the model bench's follower simulation reads the sink current as 598 uA instead of 104 uA (`signoff sim signoff/channel.toml model --corner tt` on a patched copy).
 
@@ -102,9 +102,10 @@ Wall times on this machine:
 | Folder | Contents |
 |---|---|
 | `circuit/` | `channel.spice` and one file per block |
-| `bench/` | one ngspice deck per bench with its post script, the detector and reference fixture |
+| `bench/` | one ngspice deck per bench with its post script, the detector and reference fixture; `channel_model.py`, the model bench, with its block decks in `bench/model/`; the record scripts |
 | `measure/` | Python measurements: pulse fit, charge gain and INL, ENC weighting, loop gain, settling, overload recovery, pile-up |
+| `model/` | `channel.va`, the Verilog-A model, and its parameter extraction: block runs, fits, the comparison with the transistors |
 | `layout/` | `core.tcl`, the Magic script that draws the matched core (`make layout`) |
-| `signoff/` | `channel.toml`, `core.toml` (the drawn core), the locked limits files, `pending` |
-| `tests/` | pytest of `measure/` and the post scripts, `cases/`, `faults/` (deliberate test bugs as patches) |
-| `doc/` | design review table, error budget, design failure notes, the core's layout (`core_layout.rst`), pile-up and rate on the model (`pileup.rst`) |
+| `signoff/` | `channel.toml`, `core.toml` (the drawn core), the locked limits files, `pending`; `crossings/` and `records/`, configurations of the records outside CI |
+| `tests/` | pytest of `measure/`, `model/` and the post scripts, `cases/`, `faults/` (deliberate test bugs as patches) |
+| `doc/` | the datasheet (`datasheet.rst`, with tables generated by `datasheet_table.py`), design review table, error budget, design failure notes, the core's layout (`core_layout.rst`), pile-up and rate on the model (`pileup.rst`), the scripts of the plots |
