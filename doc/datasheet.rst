@@ -228,8 +228,9 @@ also counts every pair, tail and source unit of the core at 2qI: 426.9 e- at tt 
 at ff_hot. With 0.5 nA of leakage shot noise added, the .noise figure is 408.4 e- at tt. The
 table of the corners above gives all three at every corner. R0 makes most of the noise
 (340.6 e- at tt), then the core's pairs, tails and sources (164.9 e-), the OTA's input device
-(76.5 e-) and the follower (64.4 e-). The ENC is least near 0.17 us, at 235 e-, in noise alone: at such short
-shaping the 60 ns rise and the ballistic deficit, which this curve leaves out, cost signal.
+(76.5 e-) and the follower (64.4 e-). The ENC is least near 0.17 us, at 235 e-, in noise
+alone: at such short shaping the 60 ns rise and the ballistic deficit, which this curve leaves
+out, cost signal.
 
 Overload recovery
 -----------------
@@ -277,9 +278,10 @@ charge when it falls short of a lone pulse by more than 0.2% FS, the INL limit.
      - 0.71 kcps
      - 1.52 kcps
 
-The mean signal current, rate times mean charge, must stay well below 1 nA less the leakage:
-Poisson bunches lose charge at a quarter to a seventh of the rate at which that current is
-reached. The ceiling of a train depends on its length, and the rate at which one pulse in a
+The mean signal current, rate times mean charge, must stay well below 1 nA less the leakage.
+Poisson bunches make one pulse in a hundred lose charge at about 0.3 of the rate at which that
+current is reached, and the first loss in a train of 1000 pulses comes at a seventh of it or
+less. The ceiling of a train depends on its length, and the rate at which one pulse in a
 hundred loses charge less so.
 
 .. image:: pileup_tt.png
