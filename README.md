@@ -93,7 +93,7 @@ Wall times on this machine:
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
 | one linearity run at tt (`signoff sim signoff/channel.toml linearity --corner tt --samples 0`) | 60 s | 60 s |
-| the whole CI (`.ci/run` in a clean clone with an empty HOME) | 6.3 min | 19.0 min |
+| the whole CI (`.ci/run` in a clean clone with an empty HOME), with the model bench at six corners | 9.1 min | 22.4 min |
 | `make crossings`, seven corners, two runs at a time | 7.3 min | not run |
 | `make mismatch MISMATCH_JOBS=6`, 100 samples | 24.7 min | not run |
 
