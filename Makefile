@@ -20,7 +20,7 @@ PILEUP_PAIR_RUN := $(SIGNOFF) sim signoff/records/records.toml pileup_pair --cor
 PILEUP_RUN := $(PYTHON) bench/pileup.py --model build/records/model_tt --transistor build/records/pileup_pair \
 	--out build/records/pileup
 
-.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload curves pileup layout layout_png clean
+.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload curves pileup layout layout_png logic clean
 
 all: main
 
@@ -146,3 +146,9 @@ layout_png: layout
 
 clean:
 	rm -rf build spec
+
+# the time-over-threshold counter: its Icarus bench and reset test, and its run through the stock
+# OpenROAD flow
+logic: venv
+	$(SIGNOFF) sim signoff/channel.toml tot_logic --corner tt --out build/logic/tot_logic
+	$(SIGNOFF) sim signoff/channel.toml tot_flow --corner tt --out build/logic/tot_flow
