@@ -11,13 +11,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError, read_raw  # noqa: E402
+from measure import MeasurementError, latch_set, read_raw  # noqa: E402
 
 OFFSET_LIMIT_MV = 60.0
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # signoff's last line names the netlists it simulated
 NETLIST = re.compile(r"^Not a sign-off\. (.+?); runs in ")
+TRIGGER_STATE = "v(xchannel.xtrigger.state)"
 
 
 def run_folder():
@@ -78,6 +79,24 @@ def supply_power(wave, start, window=1e-6):
     if not np.isfinite(supply):
         raise MeasurementError("SIGNOFF_VDD is not set")
     return supply * current
+
+
+def check_trigger(waves):
+    """Print trigger_set, 1 if the fast reset's latch set in any of the waves, and refuse the run if it did.
+
+    The latch's state is high when set; it counts as set above half the corner's supply.
+    """
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(supply):
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    fired = False
+    for wave in waves:
+        if TRIGGER_STATE not in wave:
+            raise MeasurementError(f"no {TRIGGER_STATE} in the run")
+        fired |= latch_set(wave[TRIGGER_STATE], supply / 2, name=TRIGGER_STATE)
+    report("trigger_set", int(fired))
+    if fired:
+        raise MeasurementError("the fast reset's trigger set in a run that must leave it idle")
 
 
 def report(name, value):

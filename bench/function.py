@@ -1,6 +1,6 @@
 """Post script of the function bench: pulse height, decay and power."""
 
-from common import fail_on_bad_run, load_transient, report, run_folder, supply_power
+from common import check_trigger, fail_on_bad_run, load_transient, report, run_folder, supply_power
 from measure import measure_pulse
 
 START = 2e-6
@@ -15,6 +15,7 @@ def main():
     report("decay_us", 1e6 * pulse.decay)
     report("rise_ns", 1e9 * pulse.rise)
     report("power_mw", 1e3 * supply_power(wave, START))
+    check_trigger([wave])
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """Post script of the leakage bench: gain shift under 0.5 nA of either sign."""
 
-from common import fail_on_bad_run, load_transient, report, run_folder
+from common import check_trigger, fail_on_bad_run, load_transient, report, run_folder
 from measure import MeasurementError, gain_shift_pct, measure_pulse, scaled_ratio_error_pct
 
 START = 2e-6
@@ -49,10 +49,12 @@ def nanoamperes(text):
     return float(text[:-1])
 
 
-def amplitude(files, leakage, charge):
+def amplitude(files, leakage, charge, waves):
+    """Pulse height of one case; its wave is added to waves."""
     if (leakage, charge) not in files:
         raise MeasurementError(f"no leakage run logged for {leakage}A and {charge}C")
     wave = load_transient(files[(leakage, charge)])
+    waves.append(wave)
     pulse = measure_pulse(wave["time"], wave["v(out)"], START, name=f"out at {charge}C, {leakage}A",
                           fit_end=5e-6, judge_end=5e-6)
     return pulse.amplitude
@@ -63,8 +65,9 @@ def main():
     files, offsets = cases(folder)
     fail_on_bad_run(folder, [v for (i, _), v in offsets.items() if i == "0"])
     fail_on_bad_run(folder, [v for (i, _), v in offsets.items() if i != "0"], LEAKAGE_OFFSET_LIMIT_MV)
-    reference = {q: amplitude(files, "0", q) for q in CHARGES}
-    shifted = {q: [amplitude(files, i, q) for i in LEAKAGES] for q in CHARGES}
+    waves = []
+    reference = {q: amplitude(files, "0", q, waves) for q in CHARGES}
+    shifted = {q: [amplitude(files, i, q, waves) for i in LEAKAGES] for q in CHARGES}
     report("gain_shift_pct", gain_shift_pct(reference, shifted))
     report("x_shift_mv", max(abs(v) for v in offsets.values()))
 
@@ -80,6 +83,7 @@ def main():
     # leaves in through T1.
     load_change = rest["r0_current_na"] - leaking["r0_current_na"]
     report("scaled_ratio_error_pct", scaled_ratio_error_pct(load_change, nanoamperes(LEAKAGES[0]), SCALE))
+    check_trigger(waves)
 
 
 if __name__ == "__main__":

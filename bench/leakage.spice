@@ -4,13 +4,15 @@ leakage: 0.3 and 0.6 pC without leakage and at 0.5 nA of either sign
 
 .param charge=0.3p leakage=0
 vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} leakage={leakage} start=2u
-xchannel in out ibias vdd 0 channel
+xchannel in out ibias vdd 0 vdd_logic trigger_n channel
 cadc out 0 5p
+ccounter trigger_n 0 10f
 
 .nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
-.save v(out) v(in) v(xchannel.x) v(xchannel.ref) v(xchannel.node0) v(xchannel.xcore.scaled_drain) v(xchannel.xcore.reset_drain)
+.save v(out) v(in) v(xchannel.x) v(xchannel.ref) v(xchannel.node0) v(xchannel.xcore.scaled_drain) v(xchannel.xcore.reset_drain) v(xchannel.xtrigger.state)
 
 .control
 set filetype=ascii
@@ -30,7 +32,7 @@ foreach i 0 0.5n -0.5n
     tran 2n 8u 0 10n
     let case = case + 1
     echo leakage_case $&case $i $q
-    write leakage_$&case v(out)
+    write leakage_$&case v(out) v(xchannel.xtrigger.state)
     destroy all
   end
 end

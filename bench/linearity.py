@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from common import fail_on_bad_run, load_transient, report, run_folder
+from common import check_trigger, fail_on_bad_run, load_transient, report, run_folder
 from measure import MeasurementError, charge_gain, fitted_height, measure_pulse, settled_step, worst
 from measure.pulse import FIT_START
 
@@ -60,6 +60,7 @@ def main():
     report("follower_gain_rest", pulses["0.03p"].amplitude / node0["0.03p"].amplitude)
     report("follower_gain_full_scale", (pulses["0.6p"].amplitude - pulses["0.525p"].amplitude)
            / (node0["0.6p"].amplitude - node0["0.525p"].amplitude))
+    check_trigger(waves.values())
 
 
 if __name__ == "__main__":

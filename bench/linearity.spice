@@ -4,13 +4,15 @@ linearity: nine charges, each from its own operating point
 
 .param charge=0.03p
 vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} start=2u
-xchannel in out ibias vdd 0 channel
+xchannel in out ibias vdd 0 vdd_logic trigger_n channel
 cadc out 0 5p
+ccounter trigger_n 0 10f
 
 .nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
-.save v(out) v(xchannel.x) v(xchannel.node0) v(xchannel.ref)
+.save v(out) v(xchannel.x) v(xchannel.node0) v(xchannel.ref) v(xchannel.xtrigger.state)
 
 * one transient a charge
 * Pulses in one run would pile up on x, which the reset pair clears at only 1 nA.
@@ -23,7 +25,7 @@ foreach q 0.03p 0.075p 0.15p 0.225p 0.3p 0.375p 0.45p 0.525p 0.6p
   let op_x_minus_ref_mv = 1000*(v(xchannel.x)-v(xchannel.ref))
   print op_x_minus_ref_mv
   tran 2n 37u 0 10n
-  write linearity_$q v(out) v(xchannel.x) v(xchannel.node0)
+  write linearity_$q v(out) v(xchannel.x) v(xchannel.node0) v(xchannel.xtrigger.state)
   destroy all
 end
 .endc

@@ -24,6 +24,7 @@ GROUPS = [
     ("ota_other", r"xchannel\.xota\."),
     ("follower", r"xchannel\.xfollower\."),
     ("vload_buffer", r"xchannel\.xbias\.x(follow|output|rsink|pseudo\w*|npseudo|rtop|replica|tapsink|bypass)$"),
+    ("fast_reset", r"xchannel\.x(trigger|fast_sink)\.|xchannel\.xbias\.x(reset|comparator)_"),
     ("bias_other", r"xchannel\.xbias\."),
 ]
 DEVICE = re.compile(r"^onoise\.m\.(.+)\.(m[a-z0-9_]+)$")

@@ -3,11 +3,13 @@ noise: detector current to out, referred back to the input
 .include circuit/channel.spice
 
 vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector
 isignal 0 in dc 0 ac 1
-xchannel in out ibias vdd 0 channel
+xchannel in out ibias vdd 0 vdd_logic trigger_n channel
 cadc out 0 5p
+ccounter trigger_n 0 10f
 
 * shot-noise reference units, apart from the channel
 * Each unit mirrors 1 nA from a diode unit whose gate holds 1 uF, so that above a few

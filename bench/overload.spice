@@ -4,10 +4,12 @@ overload: 1.2, 2.4 and 4.8 pC, two to eight times full scale, each from its own 
 
 .param charge=1.2p
 vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} start=2u
-xchannel in out ibias vdd 0 channel
+xchannel in out ibias vdd 0 vdd_logic trigger_n channel
 cadc out 0 5p
+ccounter trigger_n 0 10f
 
 .nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
 .save v(out) v(xchannel.x) v(xchannel.ref)

@@ -9,10 +9,12 @@ pileup_pair: two full-scale charges 20 us apart, from one operating point
 .csparam spacing={spacing}
 
 vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} start=2u
-xchannel in out ibias vdd 0 channel
+xchannel in out ibias vdd 0 vdd_logic trigger_n channel
 cadc out 0 5p
+ccounter trigger_n 0 10f
 
 * second charge, the detector's trapezoid
 isecond 0 in dc 0 pwl(0 0 {second} 0 {second+2n} {charge/22n} {second+22n} {charge/22n} {second+24n} 0)

@@ -4,17 +4,22 @@ stability: loop gain of the charge loop and of the vload buffer, by Tian's doubl
 * the leaves wired as in the channel, with a probe in each loop
 * Keep this wiring and its wire loads equal to the channel's, which holds the same blocks.
 vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector
 xota in x_drive vdd 0 vbp vcp vcn vbn ota
 xcore in x ref node0 vdd 0 nsink ncasc psrc pcasc drain_cascode core
 xload node0 vload 0 load
 xfollower node0 out vdd 0 vbf follower
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense bias
+xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense
++ reset_sink steer_on comparator_p comparator_n startup bias
+xtrigger x vdd 0 vdd_logic comparator_p comparator_n startup reset_on reset_on_b trigger_n trigger
+xfast_sink in vdd 0 reset_on reset_on_b reset_sink ncasc steer_on fast_sink
 cwire_in in 0 0.1p
 cwire_x x 0 0.05p
 cwire_node0 node0 0 0.1p
 cadc out 0 5p
+ccounter trigger_n 0 10f
 
 * probes: series source with its plus side on the injected node
 vprobe_x x x_drive dc 0 ac 0

@@ -1,5 +1,6 @@
 * bias: nA mirror chain, ref and vload
 .subckt bias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense
++ reset_sink steer_on comparator_p comparator_n startup
 * master
 xmaster master master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA, 50 nA per um at L=2
 xmastertop ibias ibias master vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same density, ibias becomes a cascode line
@@ -203,4 +204,21 @@ xvbf_gate_source vbf_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 
 xvbf_gate_cascode vbf_gate pcasc vbf_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
 xvbf_bypass vbf_raw startup_low vbf vbf_raw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs, in the line's own well
 xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
+
+* fast reset lines
+* The sink's branch in replica: one steering device as a diode on top of the cascode and the
+* sink, with the sink's gate taken from the cascode's drain as in a wide-swing mirror. The
+* steering device that is on holds its source at reset_sink, so the cascode keeps its drain
+* there whichever way the current is steered, and the sink copies this branch exactly.
+xreset_feed steer_on pdiv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ ten unit fingers at 10 nA each
+xreset_steer_replica steer_on steer_on reset_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a steering device
+xreset_cascode_replica reset_sink ncasc reset_sink_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sink's cascode, on the core's cascode line
+xreset_sink_diode reset_sink_source reset_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sink, 100 nA
+xcsteer steer_on vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF, holds the level while the steering gates switch
+xcsink reset_sink vss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF, against the sink's kick when it is steered
+* comparator tails
+xcomparator_feed comparator_p master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA, the master's density
+xcomparator_p_diode comparator_p comparator_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA
+xcomparator_n_feed comparator_n comparator_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA
+xcomparator_n_diode comparator_n comparator_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA
 .ends bias

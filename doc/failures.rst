@@ -295,3 +295,44 @@ block deck now ramps x from rest to 0.15 V with in at rest, and the model bench 
 current that the OTA lets into x below its swing as a softplus of x: 0.514 V, 0.43 mS and an
 86 mV knee at tt. The model then reads 0.925 V at 1.2 pC against 0.916 V on transistors, and
 loses 18.2% of the second pulse at 20 us.
+
+The fast reset's sink stack ran out of supply
+---------------------------------------------
+
+The first bias for the fast reset's sink stacked its replica as three diodes, the sink, its
+cascode and one steering device, with the steering gates at the top of the stack. The
+cascode and steering devices sit far above vss, so their body effect adds about 0.3 V each,
+and the top of the stack reached 2.99 V at ss_cold with a 3.0 V supply. The feed lost its
+saturation and the sink carried 27 nA instead of 100 nA (operating point of the channel by
+hand at ss_cold, schematic). The replica is now a wide-swing mirror: the steering device's
+replica sits on top of the cascode, the sink takes its gate from the cascode's drain, and the
+cascode uses the core's cascode line. The steering gates then sit at 1.57 to 1.92 V, the
+steering devices' sources at 0.70 to 0.83 V, at least 1.15 V below in, and the sink carries 94
+to 114 nA over the six corners.
+
+Fully on NMOS gave nan in .noise
+--------------------------------
+
+The kit gives a fully on nfet_g5v0d10v5 at zero drain bias a negative channel noise, and
+.noise then reads nan for that device, which voids the noise bench. A one-device test (gate
+at vdd, drain and source on 1 MOhm) read nan at W = 1 um, L = 0.5 um at tt, ss_cold, ff_hot and
+ff_cold, and at L = 1 um at ff_cold; from L = 2 um it read a positive noise at every corner.
+The trigger and the sink's drivers hold several nodes low while idle, so every NMOS that is
+fully on in that state is drawn at L = 2 um or longer. The noise bench reads the fast reset's
+share as 0.02 e- at tt.
+
+The steering gates let go before they took hold
+-----------------------------------------------
+
+The first gate drivers of the steering pair switched both gates at once. In a hand run with
+in held at a fixed level and ideal edges on reset_on and reset_on_b, steer fell from 0.78 to
+0.53 V while both sides were off, the sink's gate line dipped 4 mV, and the charge that in
+gave up at the set edge differed from the sink's current by 6 fC at tt.
+The drivers now pull up strongly and down weakly (2/0.5 um against 1/8 um), so each side turns
+on before the other turns off, the steering devices are 1/1 um, and the sink's gate line holds
+2 pF. A hand run with the trigger's output inverters still reads 0.1 to 11 fC at the set edge
+and 4.5 to 9.6 fC at the release over five corners. Most of it is the sink's own current
+settling over some microseconds after each step of steer, not the switch's overlap (about
+0.3 fF), so this run cannot show the 5 fC target either way. The charge lands at the same
+point of every reset, so it moves only the offset of the time over threshold, which the
+fast_reset bench reads as 0.012 pC at tt.

@@ -9,3 +9,4 @@ from .loop import phase_margin, tian_loop_gain
 from .startup import settle_time
 from .recovery import joined, largest_departure, recovery_time
 from .summary import gain_shift_pct, scaled_ratio_error_pct, worst
+from .tot import TotLine, Window, crossings, latch_set, set_window, tot_line

@@ -30,6 +30,17 @@ def test_schematic_core_keeps_its_pairs():
     assert group_of("xchannel.xota.xinput") == "input_device"
 
 
+@pytest.mark.parametrize("path", ["xchannel.xtrigger.xrelease_x", "xchannel.xfast_sink.xsteer_in",
+                                  "xchannel.xbias.xreset_feed", "xchannel.xbias.xcomparator_n_diode"])
+def test_fast_reset_devices_have_their_group(path):
+    assert group_of(path) == "fast_reset"
+
+
+def test_bias_replica_of_vload_stays_with_the_buffer():
+    assert group_of("xchannel.xbias.xreplica") == "vload_buffer"
+    assert group_of("xchannel.xbias.xnref0") == "bias_other"
+
+
 @pytest.mark.parametrize("path", ["xchannel.xcore.x12", "xchannel.xcore.xm_reset_ref", "xchannel.xcore.xsky130_fd_pr__nfet_g5v0d10v5_7"])
 def test_renamed_core_devices_fall_to_core(path):
     assert group_of(path) == "core"

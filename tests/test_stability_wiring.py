@@ -5,7 +5,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # bench elements of the stability deck that the channel does not hold
-FIXTURE = {"vdd", "xreference", "xdetector", "cadc"}
+FIXTURE = {"vdd", "vlogic", "xreference", "xdetector", "cadc", "ccounter"}
 PROBES = {"vprobe_x": ("x", "x_drive"), "vprobe_vload": ("vload_sense", "vload")}
 # the deck's nets under their channel names
 RENAMED = {"0": "vss", "x_drive": "x", "vload_sense": "vload"}
@@ -78,7 +78,7 @@ def stability_wiring(text):
 
 def channel_wiring(text):
     ports, found = channel_body(text)
-    if ports != ["in", "out", "ibias", "vdd", "vss"]:
+    if ports != ["in", "out", "ibias", "vdd", "vss", "vdd_logic", "trigger_n"]:
         raise ValueError(f"channel ports are {ports}")
     return found
 
@@ -98,7 +98,8 @@ def test_stability_deck_wires_the_channel():
     channel, stability = texts()
     assert differences(channel, stability) == []
     # the comparison must have something to compare
-    assert {"xota", "xcore", "xload", "xfollower", "xbias", "cwire_in", "cwire_x", "cwire_node0"} <= set(
+    assert {"xota", "xcore", "xload", "xfollower", "xbias", "xtrigger", "xfast_sink", "cwire_in", "cwire_x",
+            "cwire_node0"} <= set(
         channel_wiring(channel))
 
 
@@ -106,7 +107,9 @@ def test_stability_deck_wires_the_channel():
     ("xcore in x ref node0", "xcore in x node0 ref", "xcore"),
     ("cwire_x x vss 0.05p", "cwire_x x vss 0.3p", "cwire_x"),
     ("cwire_node0 node0 vss 0.1p", "cwire_node0 node0 vss 0.1p\ncwire_ref ref vss 0.1p", "cwire_ref"),
-    ("ref vload vload bias", "ref vload vload_sense bias", "xbias"),
+    ("ref vload vload\n", "ref vload vload_sense\n", "xbias"),
+    ("startup bias", "startup_low bias", "xbias"),
+    ("reset_on_b reset_sink ncasc", "reset_on_b reset_sink pcasc", "xfast_sink"),
 ])
 def test_a_changed_channel_is_caught(old, new, changed):
     channel, stability = texts()

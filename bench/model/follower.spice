@@ -3,7 +3,8 @@ model bench: the follower against node0
 
 vdd vdd 0 {vdd}
 xreference vdd ibias reference
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload bias
+xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
++ reset_sink steer_on comparator_p comparator_n startup bias
 xfollower node0 out vdd 0 vbf follower
 
 vnode0 node0 node0rest dc 0 ac 0

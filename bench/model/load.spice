@@ -3,7 +3,8 @@ model bench: R0 and C0 seen from node0
 
 vdd vdd 0 {vdd}
 xreference vdd ibias reference
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload bias
+xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
++ reset_sink steer_on comparator_p comparator_n startup bias
 xload node0 vload 0 load
 
 vnode0 node0 0 dc {node0_rest} ac 1

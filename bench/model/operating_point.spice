@@ -3,10 +3,12 @@ model bench: the channel at rest
 .include circuit/channel.spice
 
 vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge=0 start=2u
-xchannel in out ibias vdd 0 channel
+xchannel in out ibias vdd 0 vdd_logic trigger_n channel
 cadc out 0 5p
+ccounter trigger_n 0 10f
 
 .nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
 

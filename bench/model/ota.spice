@@ -3,7 +3,8 @@ model bench: the OTA with in and x held at rest
 
 vdd vdd 0 {vdd}
 xreference vdd ibias reference
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload bias
+xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
++ reset_sink steer_on comparator_p comparator_n startup bias
 xota in x vdd 0 vbp vcp vcn vbn ota
 
 * Ramps in place of DC sweeps: below about 10 Hz the bias lines' filters let the input's

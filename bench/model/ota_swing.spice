@@ -3,7 +3,8 @@ model bench: the top of the OTA's output swing, with x free and in 50 mV below r
 
 vdd vdd 0 {vdd}
 xreference vdd ibias reference
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload bias
+xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
++ reset_sink steer_on comparator_p comparator_n startup bias
 xota in x vdd 0 vbp vcp vcn vbn ota
 
 vin in inrest dc -0.05

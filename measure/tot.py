@@ -1,0 +1,108 @@
+"""Time over threshold of the fast reset's trigger and its linearity against charge."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import MeasurementError
+
+
+@dataclass
+class Window:
+    """The trigger's set state: its setting edge, its clearing edge and the width between them (s)."""
+
+    set_time: float
+    clear_time: float
+
+    @property
+    def width(self):
+        return self.clear_time - self.set_time
+
+
+@dataclass
+class TotLine:
+    """Least-squares line of the widths against charge, and the largest distance from it."""
+
+    slope: float
+    intercept: float
+    residuals: np.ndarray
+    top: float
+    inl_pct: float
+
+
+def _trace(time, values, name):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasurementError(f"{name}: time and values must be one-dimensional and of one length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError(f"{name}: trace holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{name}: time does not increase")
+    return time, values
+
+
+def crossings(time, values, level, name="trace"):
+    """Interpolated times at which values crosses level, each with +1 (rising) or -1 (falling)."""
+    time, values = _trace(time, values, name)
+    above = values > level
+    found = []
+    for k in np.flatnonzero(above[1:] != above[:-1]):
+        v0, v1 = values[k], values[k + 1]
+        t = time[k] + (level - v0) * (time[k + 1] - time[k]) / (v1 - v0)
+        found.append((float(t), 1 if v1 > v0 else -1))
+    return found
+
+
+def set_window(time, values, level, active_low=True, name="trigger"):
+    """The one set state of a trigger trace, with the crossing times of level interpolated.
+
+    The trace must start idle, set once and clear once. active_low says that the set state is the low one,
+    as on trigger_n.
+    """
+    time, values = _trace(time, values, name)
+    entering = -1 if active_low else 1
+    if (values[0] < level) == active_low:
+        raise MeasurementError(f"{name}: the trace starts in the set state")
+    edges = crossings(time, values, level, name)
+    if not edges:
+        raise MeasurementError(f"{name}: the trigger never sets")
+    if len(edges) == 1:
+        raise MeasurementError(f"{name}: the trigger sets at {edges[0][0]:.4g} s and never clears")
+    if len(edges) > 2:
+        raise MeasurementError(f"{name}: the trigger changes state {len(edges)} times, set more than once")
+    (t_set, d_set), (t_clear, d_clear) = edges
+    if d_set != entering or d_clear != -entering:
+        raise MeasurementError(f"{name}: edges in the wrong order")
+    return Window(t_set, t_clear)
+
+
+def latch_set(values, level, name="trigger state"):
+    """Whether a trace of the latch's state (high when set) ever rises above level."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name}: empty or not finite")
+    return bool(np.max(values) > level)
+
+
+def tot_line(charges, widths, top_charge=None):
+    """Least-squares line of the widths against charge; inl_pct is the largest distance in % of the line at top_charge.
+
+    top_charge defaults to the largest charge.
+    """
+    charges = np.asarray(charges, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    if charges.ndim != 1 or charges.shape != widths.shape or charges.size < 3:
+        raise MeasurementError("time over threshold: need at least three charges, each with one width")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(widths))):
+        raise MeasurementError("time over threshold: a charge or width is not finite")
+    if np.any(widths <= 0):
+        raise MeasurementError("time over threshold: a width is not positive")
+    if np.unique(charges).size != charges.size:
+        raise MeasurementError("time over threshold: a charge appears twice")
+    slope, intercept = np.polyfit(charges, widths, 1)
+    top = slope * (charges.max() if top_charge is None else top_charge) + intercept
+    if not top > 0:
+        raise MeasurementError("time over threshold: the line is not positive at the top charge")
+    residuals = widths - (slope * charges + intercept)
+    return TotLine(float(slope), float(intercept), residuals, float(top), float(100 * np.max(np.abs(residuals)) / top))

@@ -28,9 +28,11 @@ Each block is one hand-written SPICE subcircuit in `circuit/`, and `channel.spic
 | `core` | in x ref node0 vdd vss nsink ncasc psrc pcasc drain_cascode | T1 to T4, tails, sources, drain cascodes, C_F and nC_F, every unit its own instance (W = L = 5 um, drain cascodes W = 5 um, L = 1 um, MIM units 15.28 um); drawn in `layout/core.tcl` | 33 nA |
 | `load` | node0 vload vss | R0 (res_high_po, 100 kOhm) and C0 (cap_mim_m3_1, 5 pF) | none |
 | `follower` | node0 out vdd vss vbf | NMOS follower (2000 um² of gate) in an isolated p-well with its body on its source, degenerated 100 uA sink | 100 uA |
-| `bias` | ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense | master mirror, nA chain, OTA and follower lines behind pseudo-resistor filters, the `ref` and `drain_cascode` divider, flipped-voltage-follower `vload` buffer | 45 uA |
+| `bias` | ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense reset_sink steer_on comparator_p comparator_n startup | master mirror, nA chain, OTA and follower lines behind pseudo-resistor filters, the `ref` and `drain_cascode` divider, flipped-voltage-follower `vload` buffer, the fast reset's sink replica and comparator lines | 45 uA |
+| `trigger` | x vdd vss vdd_logic comparator_p comparator_n startup reset_on reset_on_b trigger_n | the fast reset's Schmitt trigger on x: a PMOS-input comparator at v_trip and an NMOS-input one at v_release from one poly divider, a latch held idle by the bias cell's start-up timer, and a thick-oxide inverter on vdd_logic for trigger_n | 1.36 uA |
+| `fast_sink` | in vdd vss reset_on reset_on_b reset_sink ncasc steer_on | cascoded 100 nA sink, steered onto in or into vdd by two NMOS whose gates swing between vss and steer_on | 0.1 uA |
 
-The bias cell has one port more than the plan's block table. `vload_sense` is the vload buffer's sense input, joined to `vload` at R0 in the channel. This Kelvin connection lets the stability bench open the buffer's loop between the two nets.
+The bias cell has one port more than the plan's block table, besides the fast reset's lines. `vload_sense` is the vload buffer's sense input, joined to `vload` at R0 in the channel. This Kelvin connection lets the stability bench open the buffer's loop between the two nets.
 
 The core is drawn as a common centroid in Magic from the kit's device generators (`make layout` writes `build/layout/core.gds`). Its floorplan, matching and sign-off are in `doc/core_layout.rst`.
 
@@ -65,7 +67,38 @@ With every pair, tail and source unit of the core at full shot noise, which the 
 
 The plot comes from a linearity run at tt on the extracted core. `make curves` draws it again from a fresh run, with the input noise spectrum, the ENC against shaping time and the overload recovery beside it in `doc/`.
 
-The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`; every row holds at all seven. `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`. `signoff/pending` lists what is not built yet: the controlled fast reset.
+The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`; every row holds at all seven. `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`. `signoff/pending` lists what is not built yet: the time-over-threshold counter and its flow, and the fast reset in the model.
+
+## Controlled fast reset
+
+A charge far above full scale pins x at its rail, and the reset pair alone would clear it at 1 nA (5 ms for 5 pC). The controlled fast reset (Pullia and Capra, Section IV) puts a constant 100 nA sink onto in while a Schmitt trigger on x is set. The sink removes charge at a constant rate, so the trigger's time over threshold grows linearly with the overload charge.
+
+The trigger sets when x falls below v_trip (0.25 of vdd) and clears when x climbs back past v_release (0.755 of vdd, 0.031 of vdd below ref). Both levels come from one poly divider, so they follow vdd as ref does. If ref moves, v_release is retuned with the length of the divider's top resistor alone (`xdivider_top` in `circuit/trigger.spice`); each 1% of that length moves v_release by about 0.0019 of vdd and v_trip by 0.0006. The latch powers up idle: the bias cell's start-up timer holds it for the first few ms, while x starts from vss. The sink never turns off. Two NMOS steer it into vdd or onto in, and their gates swing between vss and steer_on, a level from a replica of the sink's branch in the bias cell, so the steering devices stay saturated 1.15 V or more below in. trigger_n, active low, reaches the 1.8 V logic through one thick-oxide inverter on vdd_logic, so an unpowered vdd reads as idle.
+
+| Level (schematic operating point, by hand) | tt | 3.0 V corners | 3.6 V corners |
+|---|---|---|---|
+| ref | 2.592 V | 2.356 V | 2.827 V |
+| v_release | 2.491 V | 2.265 V | 2.718 V |
+| v_trip | 0.825 V | 0.750 V | 0.900 V |
+| steer_on | 1.77 V | 1.69 to 1.92 V | 1.57 to 1.80 V |
+| sink current | 104 nA | 94 to 99 nA | 110 to 114 nA |
+
+The fast reset draws 1.77 uA from vdd at tt: 1.04 uA in the divider, 0.32 uA in the two comparators and 0.31 uA of bias feeds, and the sink's 0.10 uA. The power row reads 1.2707 mW at tt, against 1.2649 mW before.
+
+The fast_reset bench runs 1.2, 2.4, 3.6, 4.8 and 6.0 pC, each from its own operating point, and measures the time over threshold on trigger_n at vdd_logic/2. Figures from `signoff sim signoff/channel.toml fast_reset --corner CORNER`, with the core extracted and the other blocks as schematics:
+
+| Corner | tot_inl_pct (% of the largest) | Widths, 1.2 to 6.0 pC (us) | Set delay (ns) | Lowest x at release (V) | Highest in (V) | node0's shift (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.034 | 11.35, 22.83, 34.31, 45.79, 57.23 | 220 to 228 | 2.512 | 2.812 | 103 |
+| ss_cold | 0.073 | 12.56, 25.20, 37.98, 50.65, 63.37 | 229 to 237 | 2.283 | 2.406 | 104 |
+| ss_hot | 0.061 | 11.83, 23.88, 35.96, 47.99, 59.97 | 220 to 231 | 2.284 | 2.548 | 114 |
+| ff_cold | 0.046 | 10.63, 21.45, 32.24, 43.03, 53.78 | 216 to 223 | 2.737 | 3.109 | 93 |
+| ff_hot | 0.004 | 10.38, 20.87, 31.36, 41.85, 52.34 | 213 to 222 | 2.753 | 3.252 | 99 |
+| ss_hot_res_high_caps_low | 0.057 | 11.94, 24.03, 36.01, 48.07, 60.12 | 219 to 227 | 2.289 | 2.552 | 114 |
+
+The fast_reset row (at most 1% of the largest) holds at every corner, and the figure also stays inside the stretch target of 0.1%. That margin is thin against the run's own resolution: with 50 ns steps at most, the release edge moves by a step (10 mV of x) from one charge to the next. `in` climbs 0.42 V while x is pinned at 6.0 pC. The counter does not act in the run yet, so the widths are those of trigger_n, not counts.
+
+The trigger's x-side devices are 1/1 um (a few fF on x), and the sink's off side loads in with 0.6 fF and no leakage that ngspice resolves above its gmin (operating point at 70 C, by hand). The noise bench gives the fast reset 0.02 e- of ENC at tt. The charge that the steering switch puts onto in at each edge was not isolated from the sink's own settling; see `doc/failures.rst`.
 
 ## The model
 
@@ -96,6 +129,8 @@ Wall times on this machine:
 | the whole CI (`.ci/run` in a clean clone with an empty HOME), with the model bench at six corners | 9.1 min | 22.4 min |
 | `make crossings`, seven corners, two runs at a time | 7.3 min | not run |
 | `make mismatch MISMATCH_JOBS=6`, 100 samples | 24.7 min | not run |
+| one 6.0 pC fast reset at tt, 100 us, 2177 time points (`signoff sim signoff/channel.toml fast_reset --corner tt`, the deck cut to one charge) | 8.5 s | not run |
+| the fast_reset bench at tt, five charges (`signoff sim signoff/channel.toml fast_reset --corner tt`) | 25 s | not run |
 
 ## Layout of the project
 
