@@ -98,7 +98,7 @@ The fast_reset bench runs 1.2, 2.4, 3.6, 4.8 and 6.0 pC, each from its own opera
 
 The fast_reset row (at most 1% of the largest) holds at every corner, and the figure also stays inside the stretch target of 0.1%. That margin is thin against the run's own resolution: with 50 ns steps at most, the release edge moves by a step (10 mV of x) from one charge to the next. `in` climbs 0.42 V while x is pinned at 6.0 pC. The counter does not act in the run yet, so the widths are those of trigger_n, not counts.
 
-The trigger's x-side devices are 1/1 um (a few fF on x), and the sink's off side loads in with 0.6 fF and no leakage that ngspice resolves above its gmin (operating point at 70 C, by hand). The noise bench gives the fast reset 0.02 e- of ENC at tt. The charge that the steering switch puts onto in at each edge was not isolated from the sink's own settling; see `doc/failures.rst`.
+The trigger's x-side devices are 1/1 um (a few fF on x), and the sink's off side loads in with 0.6 fF and no leakage that ngspice resolves above its gmin (operating point at 70 C, by hand). The noise bench gives the fast reset's own devices 0.02 e- of ENC at tt. With the path in place ENC reads 394.45 e- at tt and 445.41 e- at ff_hot, against 394.51 and 445.48 e- at the commit before (`signoff sim signoff/channel.toml noise --corner tt,ff_hot`): the operating point of x moves by 0.2 to 0.3 mV, and the core's NMOS share falls by 0.2 e-. The charge that the steering switch puts onto in at each edge was not isolated from the sink's own settling; see `doc/failures.rst`.
 
 ## The model
 
