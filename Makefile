@@ -20,7 +20,7 @@ PILEUP_PAIR_RUN := $(SIGNOFF) sim signoff/records/records.toml pileup_pair --cor
 PILEUP_RUN := $(PYTHON) bench/pileup.py --model build/records/model_tt --transistor build/records/pileup_pair \
 	--out build/records/pileup
 
-.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload curves pileup layout layout_png logic clean logic
+.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload curves pileup layout layout_png logic clean
 
 all: main
 
