@@ -174,7 +174,7 @@ xvcn_gate_source vcn_gate_mid psrc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 
 xvcn_gate_cascode vcn_gate pcasc vcn_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
 xvcn_bypass vcn_raw startup_low vcn vcn_raw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs, in the line's own well
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
-xvbp_diode vbp_raw vbp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ the load source at 1/18 of its width
+xvbp_diode vbp_raw vbp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=28.4 l=4 ad=8.236 as=8.236 pd=57.4 ps=57.4 $ the load source at 1/42 of its width, 41 uA
 xvbp_feed vbp_raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
 xvbp_filter vbp_raw vbp_gate vbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of its gate diode's W/L at zero drain bias
 xvbp_gate vbp_gate vbp_gate vbp_raw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 1 nA diode on the line sets the filter's gate
@@ -184,7 +184,7 @@ xvbp_bypass vbp_raw startup_low vbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=
 xstartup_invert_n startup_low startup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timer inverted for the PMOS switch
 xstartup_invert_p startup_low startup vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, no current once settled
 xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
-xvcp_diode vcp_raw vcp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leaves 0.24 to 0.32 V across the load source and 0.46 to 0.53 V across the input device
+xvcp_diode vcp_raw vcp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leaves 0.46 to 0.53 V across the input device
 xvcp_feed vcp_raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
 xvcp_filter vcp_raw vcp_gate vcp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbp
 xvcp_gate vcp_gate vcp_gate vcp_raw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbp

@@ -2,7 +2,8 @@
 .subckt ota in x vdd vss vbp vcp vcn vbn
 
 * input device
-* 226 uA at tt, near weak inversion: 4.2 mS at tt, 3.7 mS at ss_hot, 1500 um2 of gate against 1/f.
+* 196 uA at tt, near weak inversion: 3.7 mS at tt, 3.2 mS at 3.0 V and 70 C, 1500 um2 of gate
+* against 1/f. It carries the folding sink's current less the load branch's.
 * At L = 0.5 rather than 1 um the same gate area gives 11% more g_m and 0.4 pF less gate
 * capacitance on in, both of which speed up the charge loop; its 1/f is 11% higher.
 xinput input_drain in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3000 l=0.5 nf=32 ad=870 as=870 pd=3018.6 ps=3206.1
@@ -11,7 +12,7 @@ xinput input_drain in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3000 l=0.5 nf=32 ad
 * Holds the input drain about 0.5 V below vdd. In the first cut the input device's 0.3 pF of
 * gate-drain overlap saw the fold node, which moves four times as much as in, and made
 * 1.5 pF on in. Here the overlap sees input_drain, which moves about as much as in.
-* Its g_m matches the input device's; its gate shares vcp with the load cascode.
+* Its g_m matches the input device's; vcp holds its gate alone.
 xcascode_in fold vcp input_drain vdd sky130_fd_pr__pfet_g5v0d10v5 w=1500 l=0.5 nf=16 ad=435 as=435 pd=1509.3 ps=1696.8
 
 * folding sink
@@ -23,14 +24,27 @@ xsink fold vbn sink_source vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=5 nf=12 ad=1
 xsink_degeneration sink_source vss vss sky130_fd_pr__res_high_po w=5 l=28.18
 
 * folding cascode
-* 12 uA in weak inversion. Its g_m and the capacitance on fold set the loop's second pole,
-* which leaves the charge loop 70 to 75 deg of margin; narrow for little capacitance on x.
-xcascode_n x vcn fold vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=2 ad=17.4 as=17.4 pd=61.16 ps=121.2
+* 41 uA in weak inversion, the load branch's current. Its g_m and the capacitance on fold set
+* the loop's second pole.
+xcascode_n x vcn fold vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=4 ad=34.8 as=34.8 pd=122.3 ps=242.4
 
 * load source and cascode
-* 12 uA, long channel, saturation voltage near 0.17 V
-xsource source vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=37.5 l=2 ad=10.88 as=10.88 pd=75.58 ps=75.58
-* small, for little capacitance on x
-xcascode_p x vcp source vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Only this branch pulls x up. A charge of the other sign drops in by up to 9 mV at 0.15 pC,
+* and the input device then sends g_m times that, about 40 uA, into fold; at 12 uA the folding
+* cascode cut off, fold rose by 0.28 V and x overshot. 41 uA keeps the cascode conducting.
+* Both devices sit near weak inversion, so the pair needs about 0.3 V and x can rise 0.35 V
+* above ref at 3.0 V (ref at 0.785 of vdd). 4800 um2 of gate keeps the source's 1/f small.
+xsource source vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=4 nf=16 ad=348 as=348 pd=1209 ps=1409
+xcascode_p x load_gate source vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=204.6 ps=404.6
+
+* load cascode gate
+* Its own gate line, not vcp. On vcp the cascode's overlap coupled x's step into the input
+* cascode's gate, which moved the input device's drain and cost 1% of charge gain.
+* 1 uA from a copy of the folding sink sets a long diode 0.2 V above the cascode's V_SG,
+* which leaves that much across the load source.
+xcascode_bias_sink load_gate vbn cascode_bias_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2.6 l=5 ad=0.754 as=0.754 pd=6.38 ps=6.38 $ the folding sink at 1/230
+xcascode_bias_degeneration cascode_bias_source vss vss sky130_fd_pr__res_high_po w=1 l=1328 $ twice vbn's resistor, 1 uA
+xcascode_bias_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ strongly inverted, long against 1/f
+xcascode_bias_filter load_gate vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, holds the gate against x's step
 
 .ends ota

@@ -295,3 +295,58 @@ block deck now ramps x from rest to 0.15 V with in at rest, and the model bench 
 current that the OTA lets into x below its swing as a softplus of x: 0.514 V, 0.43 mS and an
 86 mV knee at tt. The model then reads 0.925 V at 1.2 pC against 0.916 V on transistors, and
 loses 18.2% of the second pulse at 20 us.
+
+Charges of the other sign read high
+-----------------------------------
+
+A charge of the other sign (current out of ``in``) read 9.7% high at 0.15 pC and 2.3% high at
+0.03 pC against +0.15 pC at tt, and ``x`` overshot its settled step by 9.4% at 0.15 pC
+(``signoff sim signoff/channel.toml other_sign --corner tt --out build/room/os_base_tt``,
+extracted core; 7.0% at ss_hot_res_high_caps_low, ``--out build/room/os_base_x``). Only the
+OTA's load branch pulls ``x`` up, and it carried 12 uA. The charge arrives in 24 ns, faster
+than the loop, so ``in`` falls by about 9 mV at 0.15 pC and the input device sends g_m times
+that, about 40 uA, into the fold node. The folding cascode cut off, fold rose by 0.28 V, and
+the loop overshot when it caught up. Each attempt is kept here; the figures come from a copy
+of the other_sign deck with +0.03 and -0.3 pC added, run through a scratch configuration
+(``signoff sim build/room/scratch.toml diag --corner CORNER --out build/room/diag_NAME``),
+extracted core.
+
+Attempt 1: the load branch at 24 uA, taken from the input device (the folding sink keeps
+its 238 uA, so the power stays). ``diag_e1``, tt: -0.15 pC read 2.8% high. Fold still rose by
+86 mV, and ``x`` came within 0.4 V of vdd, where the load's cascode left saturation.
+
+Attempt 2: the load branch at 48 uA with the folding sink raised to keep the input device's
+current. ``diag_e2``, tt: 0.26%, but at ss_hot_res_high_caps_low -0.15 pC read 2.5% low:
+``x`` rose to 2.67 V, 0.33 V below vdd, where the strongly inverted cascode on vcp (V_SG
+1.25 V) had left saturation.
+
+Attempt 3: a wide-swing load. vcp raised by 0.27 V, the load cascode widened to 200/1 um so
+that its V_SG fell by as much, the load source at 1200/4 um and 34 uA, and the input device at
+203 uA. ``diag_e5``: 0.80% at tt and 0.35% at ss_hot_res_high_caps_low, but the charge gain
+fell by 2.8% at tt and the enc row missed at ff_hot with 451.9 e- (``signoff sim
+signoff/channel.toml noise --corner ff_hot --out build/room/noise_e4_fh``). The wide cascode's
+overlap coupled the step of ``x`` into vcp, which the input cascode shares, so the input
+device's drain moved with ``x`` and ``in`` held 40% more charge; with 100 pF on vcp instead of
+10 the loss went away (``diag_e6c``). R0's share of the ENC grows as the gain falls.
+
+Attempt 4, the design as it stands: the load cascode gets its own gate, a strongly inverted
+diode fed by 1 uA from a copy of the folding sink, with 10 pF to vdd, and vcp goes back to the
+input cascode alone. The load branch carries 41 uA and the input device 196 uA at tt, from
+the same folding sink. ``signoff sim signoff/channel.toml other_sign --corner CORNER --out
+build/room/f_os_CORNER``, extracted core: the largest gain mismatch is 0.56% at tt and 0.85%
+at ff_cold (see the README for every corner), and ``x`` no longer overshoots. The enc row
+reads 448.7 e- at ff_hot (``noise --corner ff_hot --out build/room/noise_e8_fh``), 1.3 e-
+inside its bound; the load source's share grew from 21.6 to 36.8 e-, because a weakly
+inverted device's current noise grows with its current. Power at tt is 1.267 mW
+(``function --corner tt --out build/room/f_fn_tt``).
+
+INL under mismatch at the worst crossing
+----------------------------------------
+
+Ten fixed-seed samples of the linearity bench at ss_hot_res_high_caps_low read 0.143 to
+0.223% FS on the extracted core, against 0.184% nominal. The peak factor fell from 0.995 at
+0.03 pC to 0.989 at full scale: on the largest pulses the folding cascode's current, 12 uA,
+swung far enough to move the fold node's pole, and x came within 0.45 V of the load's edge.
+The 41 uA load branch of the note above brings the nominal INL there to 0.148% FS
+(``signoff sim signoff/channel.toml linearity --corner ss_hot_res_high_caps_low --out
+build/room/lin_e8_x``), with ``x`` still falling no lower than 1.02 V at full scale.

@@ -126,7 +126,8 @@ def fit_input_device(step, current, up, transconductance, temp_c, name="input de
     if not transconductance > 0:
         raise MeasurementError(f"{name}: transconductance must be positive")
     keep = current < 0.9 * up
-    if np.count_nonzero(keep & (step > 0)) < 10 or not np.min(current) < -10 * up:
+    # the falling side must reach well past the clip; the load branch carries 41 uA against the input's 196
+    if np.count_nonzero(keep & (step > 0)) < 10 or not np.min(current) < -3 * up:
         raise MeasurementError(f"{name}: the sweep does not drive the device far enough")
     s, i = step[keep], current[keep]
     # fitted in units of the largest current, so that the solver's tolerances apply
