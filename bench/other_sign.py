@@ -1,6 +1,6 @@
 """Post script of the other_sign bench: gain for charges of the other sign against +0.15 pC."""
 
-from common import fail_on_bad_run, load_transient, report, run_folder
+from common import check_trigger, fail_on_bad_run, load_transient, report, run_folder
 from measure import gain_mismatch_pct, signed_height, step_overshoot
 
 START = 2e-6
@@ -19,8 +19,10 @@ def main():
     folder = run_folder()
     fail_on_bad_run(folder)
     gains = {}
+    waves = []
     for q in CHARGES:
         wave = load_transient(folder / f"other_sign_{q}")
+        waves.append(wave)
         charge = picocoulomb(q)
         # out and x move against the charge's sign
         sign = -1 if charge > 0 else 1
@@ -34,6 +36,7 @@ def main():
     reference = gains.pop(REFERENCE)
     mismatch, _ = gain_mismatch_pct(gains, reference, name="other sign against +0.15 pC")
     report("gain_mismatch_pct", mismatch)
+    check_trigger(waves)
 
 
 if __name__ == "__main__":
