@@ -18,6 +18,8 @@ ccounter trigger_n 0 10f
 * one transient a charge
 * The sink clears about 0.1 pC a us. Each run lasts 14 us plus the charge over 70 nA, which
 * leaves the post script's 10 us after the release for any sink down to about 85 nA.
+* The step stays at 20 ns or less: at 50 ns the release edge moved by a step from one charge
+* to the next, which the linearity figure read as 0.03% of the largest width.
 .control
 set filetype=ascii
 foreach q 1.2p 2.4p 3.6p 4.8p 6.0p
@@ -28,7 +30,7 @@ foreach q 1.2p 2.4p 3.6p 4.8p 6.0p
   print op_x_minus_ref_mv
   let stop = 14e-6 + $q/70e-9
   echo fast_reset_stop $q $&stop
-  tran 10n $&stop 0 50n
+  tran 10n $&stop 0 20n
   write fast_reset_$q v(trigger_n) v(in) v(xchannel.x) v(xchannel.node0)
   destroy all
 end

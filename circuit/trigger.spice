@@ -3,10 +3,13 @@
 
 * thresholds
 * One divider of like poly resistors, so both levels are shares of vdd as ref is. v_trip is
-* 0.25 of vdd and v_release 0.755, 0.031 of vdd below ref. When ref moves, retune v_release with
-* the top resistor alone: each 1% of its length moves v_release by about 0.0019 of vdd.
-xdivider_top vdd release_level vss sky130_fd_pr__res_high_po w=0.35 l=784 $ 0.245 of vdd, 1 uA at tt through the divider
-xdivider_middle release_level trip_level vss sky130_fd_pr__res_high_po w=0.35 l=1616 $ 0.505 of vdd
+* 0.25 of vdd and v_release 0.74, 0.045 of vdd below ref. At 0.755 of vdd, +0.5 nA of leakage
+* and the comparator's mismatch left x resting only 17 mV above v_release at 3.0 V with caps
+* low, and the release then came after x had passed its rest point. When ref moves, retune
+* v_release with the top resistor alone: each 1% of its length moves v_release by about 0.0019
+* of vdd.
+xdivider_top vdd release_level vss sky130_fd_pr__res_high_po w=0.35 l=832 $ 0.26 of vdd, 1 uA at tt through the divider
+xdivider_middle release_level trip_level vss sky130_fd_pr__res_high_po w=0.35 l=1568 $ 0.49 of vdd
 xdivider_bottom trip_level vss vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 0.25 of vdd
 xcrelease release_level vdd sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF against the comparators' kick
 xctrip trip_level vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF
