@@ -210,12 +210,20 @@ xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
 * sink, with the sink's gate taken from the cascode's drain as in a wide-swing mirror. The
 * steering device that is on holds its source at reset_sink, so the cascode keeps its drain
 * there whichever way the current is steered, and the sink copies this branch exactly.
-xreset_feed steer_on pdiv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ ten unit fingers at 10 nA each
-xreset_steer_replica steer_on steer_on reset_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a steering device
+xreset_feed replica_steer pdiv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ ten unit fingers at 10 nA each
+xreset_steer_replica replica_steer replica_steer reset_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a steering device
 xreset_cascode_replica reset_sink ncasc reset_sink_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sink's cascode, on the core's cascode line
 xreset_sink_diode reset_sink_source reset_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sink, 100 nA
-xcsteer steer_on vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF, holds the level while the steering gates switch
 xcsink reset_sink vss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF, against the sink's kick when it is steered
+* steering gate level
+* A second copy of the same branch gives steer_on. The gate drivers charge a steering gate
+* from it at each edge, and when they drew that charge from the replica above, reset_sink
+* dipped by 1.4 mV and the sink gave up about 11 fC over the next 10 us.
+xsteer_feed steer_on pdiv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ ten unit fingers at 10 nA each
+xsteer_replica steer_on steer_on steer_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a steering device
+xsteer_cascode_replica steer_sink ncasc steer_sink_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sink's cascode
+xsteer_sink_diode steer_sink_source steer_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sink, 100 nA
+xcsteer steer_on vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF, holds the level while the steering gates switch
 * comparator tails
 xcomparator_feed comparator_p master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA, the master's density
 xcomparator_p_diode comparator_p comparator_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA

@@ -18,11 +18,13 @@ xsteer_dump vdd gate_dump steer vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29
 * gate drivers on steer_on
 * Strong pull-ups and weak pull-downs, so that each side turns on before the other turns off.
 * Were both off at once, the sink would pull steer down and take the charge back from in.
+* Every driver is narrow: at 2/0.5 and 1/8 um their gate charge kicked the steering gates
+* past steer_on and below vss at each edge, which cut the side on in off for about 50 ns.
 * NMOS that are fully on while idle get L of 2 um or more; at L = 0.5 to 1 um the kit gives such
 * a device negative thermal noise, and .noise reads nan.
-xdrive_in_p gate_in reset_on_b steer_on vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrive_in_n gate_in reset_on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive_dump_p gate_dump reset_on steer_on vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrive_dump_n gate_dump reset_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_in_p gate_in reset_on_b steer_on vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_in_n gate_in reset_on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_dump_p gate_dump reset_on steer_on vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_dump_n gate_dump reset_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends fast_sink

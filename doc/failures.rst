@@ -391,3 +391,39 @@ swung far enough to move the fold node's pole, and x came within 0.45 V of the l
 The 41 uA load branch of the note above brings the nominal INL there to 0.148% FS
 (``signoff sim signoff/channel.toml linearity --corner ss_hot_res_high_caps_low --out
 build/room/lin_e8_x``), with ``x`` still falling no lower than 1.02 V at full scale.
+
+The fast reset released past x's rest point under leakage
+---------------------------------------------------------
+
+With v_release at 0.755 of vdd, 0.031 of vdd below ref, x rested only 27 mV above v_release at
+ss_hot_res_high_caps_low with +0.5 nA of leakage, and 17 to 44 mV over six mismatch samples.
+After a 1.2 pC reset x then released above its rest point, so the sink removed more than the
+overload, and the width at 1.2 pC grew by 2.8% between no leakage and +0.5 nA. v_release now
+sits at 0.74 of vdd. In the same six samples x rests 63 to 81 mV above it and releases 9 to
+42 mV below its rest point (a scratch deck of a 1.2 pC reset with +0.5 nA, ``signoff sim`` at
+ss_hot_res_high_caps_low with ``--samples 6``, extracted core). The sixth sample's operating
+point had x 617 mV above ref, a false solution that the scratch deck does not refuse, and is
+left out.
+
+The steered sink lost charge at each edge
+-----------------------------------------
+
+With in held at 2.0, 2.4 and 2.8 V and the trigger's own inverters driving the sink, the
+charge taken from in fell 16.5 fC short of the sink's current times its on-time at tt (a
+scratch deck of the bias cell and the sink, ``signoff sim`` at tt), against the plan's 5 fC.
+The first cause was the drivers' gate charge. At 2/0.5 and 1/8 um they kicked the dump gate to
+3.27 V and the gate on in below vss at the set edge, which cut the side on in off for about
+50 ns. With drivers of 0.42/0.5 and 0.42/4 um the shortfall was 10.6 to 12.0 fC. The second
+cause was the charge for the steering gates, drawn from the line that also set the sink's
+gate: it dipped that line by 1.4 mV, and the sink gave up the charge over about 10 us. The
+steering level now comes from a second copy of the replica branch. The shortfall is 2.1 to
+5.0 fC at the set edge and 2.2 to 3.7 fC at the release over the six sign-off corners, the
+largest at ff_cold with in at 2.0 V, below where in sits at 3.6 V.
+
+The fast reset's linearity was the simulator's step
+---------------------------------------------------
+
+With a 50 ns largest step the release edge moved by up to a step from one charge to the next,
+and tot_inl_pct read 0.034% at tt, against 0.006% at 10 ns. The deck now takes 20 ns steps,
+which read 0.004% at tt with widths within 5 ns of the 10 ns run, in 46 s for the five charges.
+
