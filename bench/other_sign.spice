@@ -1,17 +1,17 @@
-other_sign: charges of the other sign against one positive charge, each from its own operating point
+other_sign: charges of the other sign against one positive charge, each from its own operating point, without and with leakage
 .include bench/fixture.spice
 .include circuit/channel.spice
 
-.param charge=-0.03p
+.param charge=-0.03p leakage=0
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
-xdetector in 0 detector charge={charge} start=2u
+xdetector in 0 detector charge={charge} leakage={leakage} start=2u
 xchannel in out ibias vdd 0 vdd_logic trigger_n channel
 cadc out 0 5p
 ccounter trigger_n 0 10f
 
-.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1}
+.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1} v(xchannel.xota.load_gate)={vdd-1.25} v(xchannel.xota.source)={vdd-0.13}
 .save v(out) v(xchannel.x) v(xchannel.ref) v(xchannel.xtrigger.state)
 
 * one transient a charge
@@ -26,6 +26,20 @@ foreach q -0.03p -0.075p -0.15p 0.15p
   print op_x_minus_ref_mv
   tran 2n 10u 0 10n
   write other_sign_$q v(out) v(xchannel.x) v(xchannel.xtrigger.state)
+  destroy all
+end
+
+* the same charges at -0.5 nA of leakage
+* The leakage raises x's rest point by about 60 mV at 3.0 V, which takes room from the upward step.
+alterparam leakage = -0.5n
+foreach q -0.03p -0.075p -0.15p 0.15p
+  alterparam charge = $q
+  reset
+  op
+  let op_leaky_x_minus_ref_mv = 1000*(v(xchannel.x)-v(xchannel.ref))
+  print op_leaky_x_minus_ref_mv
+  tran 2n 10u 0 10n
+  write other_sign_leakage_$q v(out) v(xchannel.x) v(xchannel.xtrigger.state)
   destroy all
 end
 .endc

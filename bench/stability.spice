@@ -27,7 +27,7 @@ iprobe_x 0 x dc 0 ac 0
 vprobe_vload vload_sense vload dc 0 ac 0
 iprobe_vload 0 vload_sense dc 0 ac 0
 
-.nodeset v(in)={vdd-1.05} v(x)={vdd-1.1} v(node0)={vdd-0.55} v(ref)={vdd-1.1}
+.nodeset v(in)={vdd-1.05} v(x)={vdd-1.1} v(node0)={vdd-0.55} v(ref)={vdd-1.1} v(xota.load_gate)={vdd-1.25} v(xota.source)={vdd-0.13}
 .save v(x) v(ref) v(vload_sense) i(vprobe_x) i(vprobe_vload)
 
 .control

@@ -167,7 +167,7 @@ xvbn_gate_cascode vbn_gate pcasc vbn_gate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w
 xvbn_bypass vbn_raw startup_low vbn vbn_raw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs, in the line's own well
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
 xvcn_feed vcn_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA
-xvcn_diode vcn_raw vcn_raw vcn_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the folding cascode's density, so its V_GS cancels the cascode's
+xvcn_diode vcn_raw vcn_raw vcn_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.2 uA/um against the folding cascode's 0.34, so fold sits 25 mV below vcn_foot
 xvcn_level vcn_foot vss vss sky130_fd_pr__res_high_po w=1 l=1030 $ 1.55 times vbn's resistor, the fold node at 1.55 times the sink's resistor drop
 xvcn_filter vcn_raw vcn_gate vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbn
 xvcn_gate vcn_gate vcn_gate vcn_raw vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbn

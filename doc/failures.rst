@@ -427,3 +427,78 @@ With a 50 ns largest step the release edge moved by up to a step from one charge
 and tot_inl_pct read 0.034% at tt, against 0.006% at 10 ns. The deck now takes 20 ns steps,
 which read 0.004% at tt with widths within 5 ns of the 10 ns run, in 46 s for the five charges.
 
+
+Charges of the other sign read low under leakage
+------------------------------------------------
+
+With -0.5 nA of detector leakage, which raises x's rest point by 64 mV at 3.0 V, -0.15 pC read
+1.73% low against +0.15 pC at ss_hot_res_high_caps_low (``signoff sim signoff/channel.toml
+other_sign --corner ss_hot_res_high_caps_low --out build/room2/os_base_x``, extracted core,
+gain_mismatch_leakage_pct). x rose to 2.742 V and the load cascode's V_SD fell to 61 mV: the
+diode on load_gate left 0.19 to 0.23 V across the load source over the corners, about twice
+what its saturation needs. The other_sign bench now repeats its four charges at -0.5 nA, and
+the other_sign_leakage row holds that figure to 1%. The runs below are ``signoff sim
+signoff/channel.toml other_sign --corner CORNER --out build/room2/os_NAME_CORNER``, extracted
+core.
+
+Attempt 1: the load_gate diode at 10/10 um instead of 5/10, which leaves 0.12 to 0.15 V
+across the source. ``os_d10``: 0.33% at ss_hot_res_high_caps_low, 0.91% at ff_cold. The enc row
+read 449.76 e- at ff_hot (``noise --corner ff_hot --out build/room2/noise_d10_fh``), against
+448.61: the source's output resistance falls so close to its edge, so the OTA's gain falls
+(R0's share grows) and the gate line's noise reaches x more strongly (the diode's share went
+from 8.1 to 19.5 e-). A pseudo-resistor of two 0.42/20 um PMOS between the diode and the 10 pF
+cut that noise, but below the filter's corner the cascode's gate then followed x through its
+overlap, which cost as much gain, and the enc row read 449.97 e- (``noise_f2_fh``).
+
+Attempt 2: the gate line at 2 uA (the diode at 20/10 um, its sink and resistor those of vbn),
+with the load cascode at 400/2 um for more output resistance. The enc row read 449.05 e-
+(``noise_i2c2_fh``), but ff_cold read 1.02% (``os_i2c2``). A 100/1 um cascode instead read
+0.79% at ff_cold and 0.83% at ss_hot_res_high_caps_low, where its larger V_DSsat takes room
+again (``os_i2c1``).
+
+Attempt 3, the design as it stands: the 2 uA line of attempt 2 with the 200/1 um cascode. The
+source sits at 0.12 V (ss_cold) to 0.15 V (ff_hot). ``os_fin``, without and with -0.5 nA:
+
+=========================  ==============  =================
+Corner                     No leakage (%)  -0.5 nA (%)
+=========================  ==============  =================
+tt                         0.52            0.63
+ss_cold                    0.54            0.60
+ss_hot                     0.32            0.26
+ff_cold                    0.80            0.91
+ff_hot                     0.50            0.56
+ss_hot_res_high_caps_low   0.13            0.33
+=========================  ==============  =================
+
+The enc row reads 449.43 e- at ff_hot (``noise_fin_fh``) and power at tt 1.2765 mW
+(``function --corner tt --out build/room2/fn_fin_tt``). The aim of 0.6% is missed at ff_cold
+and tt, where x has room (0.40 V below vdd at -0.15 pC at ff_cold): there the step of x is
+faster for a charge of the other sign (1.80 against 1.72 V/pC 60 ns after a 0.15 pC charge at
+ff_cold with attempt 1, ``signoff sim build/room2/scratch.toml signed_m05 --corner ff_cold
+--out build/room2/sm_d10_fc``), because the input device, near weak inversion, gives more
+current for a fall of in than for a rise, so less of the peak is lost to the rise. It read
+0.85% at zero leakage before this change.
+
+The stability bench fell back to a transient operating point
+------------------------------------------------------------
+
+At ss_cold_caps_low the stability bench's operating point failed and fell back to a transient
+one with x 763 mV from ref, so the run was refused (``signoff sim
+signoff/crossings/crossings.toml stability --corner ss_cold_caps_low`` at the commit before,
+extracted core). The load cascode's gate line and the load source's node, added with the
+41 uA load branch, had no nodeset. Every deck with the channel's
+nodeset line now also sets load_gate at vdd - 1.25 V and the source at vdd - 0.13 V, and the
+bench converges there with 81.45 and 69.27 degrees (``signoff sim
+signoff/crossings/crossings.toml stability --corner ss_cold_caps_low --out
+build/room2/st_sccl``, extracted core).
+
+Still open: with the load source this close to its edge, the operating point of mismatch
+sample 2 of the linearity bench at ss_hot_res_high_caps_low fails and falls back to a
+transient one that ends with x at 3.0 V and in at 1.28 V, so inl_mismatch_crossing and
+tail_mismatch are not measured (``signoff sim signoff/channel.toml linearity --corner
+ss_hot_res_high_caps_low --out build/room2/lin_x``; the other nine samples read 0.108 to
+0.172% FS). An operating-point deck over the same ten samples (``signoff sim
+build/room2/scratch.toml op_probe --corner ss_hot_res_high_caps_low --samples 10``) converges
+in all ten with the circuit of the commit before, fails in sample 4 with attempt 1's diode and
+in sample 2 with this one, whatever nodesets on fold, in, x, load_gate and the source were
+tried.

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from common import fail_on_bad_run  # noqa: E402
 from leakage import cases, nanoamperes, points  # noqa: E402
 from measure import MeasurementError  # noqa: E402
+from other_sign import check_operating_points  # noqa: E402
 
 
 def write_log(folder, text):
@@ -72,3 +73,31 @@ def test_leakage_values_in_nanoamperes():
     assert nanoamperes("-0.5n") == -0.5
     with pytest.raises(MeasurementError, match="nA"):
         nanoamperes("0.5p")
+
+
+def other_sign_log(tmp_path, rest, leaky):
+    lines = [f"op_x_minus_ref_mv = {v}\n" for v in rest] + [f"op_leaky_x_minus_ref_mv = {v}\n" for v in leaky]
+    return write_log(tmp_path, "".join(lines))
+
+
+def test_other_sign_allows_the_leakage_shift_only_in_the_leaky_runs(tmp_path):
+    check_operating_points(other_sign_log(tmp_path, [-1.1, -1.0, -1.2, -1.1], [63.2, 63.1, 63.2, 63.0]))
+    with pytest.raises(MeasurementError, match="63.2 mV"):
+        check_operating_points(other_sign_log(tmp_path, [-1.1, 63.2, -1.2, -1.1], [63.2, 63.1, 63.2, 63.0]))
+
+
+@pytest.mark.parametrize("leaky", [(160.0, 63.0, 63.0, 63.0), (63.0, 63.0, 63.0, -160.0)])
+def test_other_sign_leaky_offset_past_the_leakage_fails_in_either_place(tmp_path, leaky):
+    with pytest.raises(MeasurementError, match="160.0 mV"):
+        check_operating_points(other_sign_log(tmp_path, [-1.1] * 4, leaky))
+
+
+def test_other_sign_missing_or_short_offsets_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="0 lines of op_leaky_x_minus_ref_mv"):
+        check_operating_points(other_sign_log(tmp_path, [-1.1] * 4, []))
+    with pytest.raises(MeasurementError, match="3 lines of op_x_minus_ref_mv"):
+        check_operating_points(other_sign_log(tmp_path, [-1.1] * 3, [63.0] * 4))
+    folder = write_log(tmp_path, "Note: Transient op started\n" + "op_x_minus_ref_mv = 0.1\n" * 4
+                       + "op_leaky_x_minus_ref_mv = 63.0\n" * 4)
+    with pytest.raises(MeasurementError, match="fell back"):
+        check_operating_points(folder)

@@ -37,7 +37,7 @@ def test_height_of_the_wrong_sign_is_refused():
         signed_height(TIME, pulse(0.2), START, -1)
 
 
-def test_height_ignores_the_baseline_window():
+def test_height_counts_from_the_baseline_window():
     value = pulse(0.1)
     value[(TIME > START - 0.5e-6) & (TIME < START)] += 0.05
     # the baseline is the mean over the microsecond before, so half of the bump raises it
@@ -59,6 +59,8 @@ def test_overshoot_downward():
 def test_overshoot_of_a_step_the_other_way_is_refused():
     with pytest.raises(MeasurementError, match="does not go up"):
         step_overshoot(TIME, step(-0.3, 0.0), START, START + 0.5e-6, +1)
+    with pytest.raises(MeasurementError, match="does not go down"):
+        step_overshoot(TIME, step(0.3, 0.0), START, START + 0.5e-6, -1)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])

@@ -59,11 +59,12 @@ The extracted column is from `signoff run signoff/channel.toml` at commit 3339d1
 | startup | at most 50 ms | 14.2 ms | 15.8 ms (ff_cold) | 15.7 ms | startup |
 | model_agreement, the model's gain against the transistors' | at most 3% | 1.36% | 2.00% (ff_hot) | 2.86% (ff_hot) | model |
 
-Every row is met on the extracted core at every corner, the faults check catches the three planted faults, and the run ends in SIGNOFF PASS. Two rows of the project's own were added after that run: other_sign, the largest gain difference of charges of the other sign (0.03, 0.075 and 0.15 pC, current out of `in`) from +0.15 pC, at every corner (bench `other_sign`), and inl_mismatch_crossing, the linearity bench over ten fixed-seed samples at ss_hot_res_high_caps_low. Their figures, from `signoff sim` runs of the extracted core with the 41 uA load branch, are in `doc/failures.rst` and below.
+Every row is met on the extracted core at every corner, the faults check catches the three planted faults, and the run ends in SIGNOFF PASS. Three rows of the project's own were added after that run: other_sign, the largest gain difference of charges of the other sign (0.03, 0.075 and 0.15 pC, current out of `in`) from +0.15 pC, at every corner (bench `other_sign`), other_sign_leakage, the same at -0.5 nA of detector leakage, and inl_mismatch_crossing, the linearity bench over ten fixed-seed samples at ss_hot_res_high_caps_low. Their figures, from `signoff sim` runs of the extracted core with the 41 uA load branch and its source at 0.12 to 0.15 V, are in `doc/failures.rst` and below.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Run |
 |---|---|---|---|---|
-| other_sign | at most 1% | 0.56% | 0.85% (ff_cold) | `signoff sim signoff/channel.toml other_sign --corner CORNER`, each of the six corners |
+| other_sign | at most 1% | 0.52% | 0.80% (ff_cold) | `signoff sim signoff/channel.toml other_sign --corner CORNER`, each of the six corners |
+| other_sign_leakage, the same at -0.5 nA of leakage | at most 1% | 0.63% | 0.91% (ff_cold) | the same runs |
 | inl_mismatch_crossing, worst of 10 samples | at most 0.2% FS | crossing only | 0.179% FS (0.119 to 0.179) | `signoff sim signoff/channel.toml linearity --corner ss_hot_res_high_caps_low --samples 10 -j 1` | The worst figures of function, gain and INL come from the crossing corner, where C_F is low and `x` swings furthest. The schematic misses three rows there, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF. Its capacitors are therefore 5% small, so its gain reads about 2.4% high. The rows are judged on the extracted core.
 
 With every pair, tail and source unit of the core at full shot noise, which the kit's .noise gives only in part, the noise bench estimates 426.9 e- at tt and 472.2 e- at ff_hot (`enc_full_shot_e`). The decay constant at `out`, which the pole-zero setting downstream must follow, is 1.08 us at tt, 1.33 us at ss_cold, 1.39 us at ss_hot, 0.82 us at ff_cold, 0.86 us at ff_hot and 1.11 us at the crossing corner (function bench, extracted core).
