@@ -20,7 +20,7 @@ PILEUP_PAIR_RUN := $(SIGNOFF) sim signoff/records/records.toml pileup_pair --cor
 PILEUP_RUN := $(PYTHON) bench/pileup.py --model build/records/model_tt --transistor build/records/pileup_pair \
 	--out build/records/pileup
 
-.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload curves pileup layout layout_png logic clean
+.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload curves pileup layout layout_png logic nodeset clean
 
 all: main
 
@@ -152,3 +152,11 @@ clean:
 logic: venv
 	$(SIGNOFF) sim signoff/channel.toml tot_logic --corner tt --out build/logic/tot_logic
 	$(SIGNOFF) sim signoff/channel.toml tot_flow --corner tt --out build/logic/tot_flow
+
+# the benches' nodesets, bench/nodeset.spice, from the channel's rest point at 3.0 and 3.6 V at tt;
+# run again after a change to a circuit, since a node that no longer exists voids every bench
+nodeset: venv layout
+	rm -rf build/nodeset
+	$(SIGNOFF) sim signoff/records/records.toml rest_point --corner tt --at vdd=3.0,3.6 --samples 0 --out build/nodeset
+	$(PYTHON) bench/nodeset.py build/nodeset/spec/rest_point/tt_vdd_3.0/rest_point.txt \
+		build/nodeset/spec/rest_point/tt_vdd_3.6/rest_point.txt --supplies 3.0 3.6

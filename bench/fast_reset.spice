@@ -12,7 +12,7 @@ cadc out 0 5p
 * the counter's input
 ccounter trigger_n 0 10f
 
-.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1} v(xchannel.xota.load_gate)={vdd-1.25} v(xchannel.xota.source)={vdd-0.13}
+.include bench/nodeset.spice
 .save v(trigger_n) v(in) v(xchannel.x) v(xchannel.node0) v(xchannel.ref)
 
 * one transient a charge

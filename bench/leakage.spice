@@ -11,7 +11,7 @@ xchannel in out ibias vdd 0 vdd_logic trigger_n channel
 cadc out 0 5p
 ccounter trigger_n 0 10f
 
-.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1} v(xchannel.xota.load_gate)={vdd-1.25} v(xchannel.xota.source)={vdd-0.13}
+.include bench/nodeset.spice
 .save v(out) v(in) v(xchannel.x) v(xchannel.ref) v(xchannel.node0) v(xchannel.xcore.scaled_drain) v(xchannel.xcore.reset_drain) v(xchannel.xtrigger.state)
 
 .control

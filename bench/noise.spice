@@ -29,7 +29,7 @@ xunit_pfet unit_pfet_drain unit_pfet_gate unit_supply unit_supply sky130_fd_pr__
 vunit_pfet_drain unit_pfet_drain 0 dc {vdd-1}
 hunit_pfet unit_pfet_sense 0 vunit_pfet_drain 1
 
-.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1} v(xchannel.xota.load_gate)={vdd-1.25} v(xchannel.xota.source)={vdd-0.13}
+.include bench/nodeset.spice
 
 .control
 op

@@ -19,7 +19,7 @@ ccounter trigger_n 0 10f
 * second charge, the detector's trapezoid
 isecond 0 in dc 0 pwl(0 0 {second} 0 {second+2n} {charge/22n} {second+22n} {charge/22n} {second+24n} 0)
 
-.nodeset v(in)={vdd-1.05} v(xchannel.x)={vdd-1.1} v(xchannel.node0)={vdd-0.55} v(xchannel.ref)={vdd-1.1} v(xchannel.xota.load_gate)={vdd-1.25} v(xchannel.xota.source)={vdd-0.13}
+.include bench/nodeset.spice
 .save v(out) v(xchannel.x) v(xchannel.ref)
 
 * one transient through both pulses at the overload bench's 2 ns steps

@@ -1,0 +1,73 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+from measure import MeasurementError  # noqa: E402
+from nodeset import nodeset_lines, read_rest_point  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+def terms(lines):
+    found = {}
+    for match in re.finditer(r"v\((\S+?)\)=\{(\S+?)([+-]\S+?)\*vdd\}", " ".join(lines)):
+        found[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return found
+
+
+def test_lines_through_both_rest_points():
+    low = read_rest_point(CASES / "rest_point_3v0.txt")
+    high = read_rest_point(CASES / "rest_point_3v6.txt")
+    found = terms(nodeset_lines(low, high, 3.0, 3.6))
+    assert set(found) == {"in", "xchannel.x", "xchannel.xota.fold"}
+    offset, slope = found["in"]
+    assert slope == pytest.approx(1.0, abs=1e-4)
+    assert offset == pytest.approx(-0.9, abs=1e-4)
+    offset, slope = found["xchannel.xota.fold"]
+    assert offset + slope * 3.3 == pytest.approx(0.715, abs=1e-4)
+
+
+def test_swapped_supplies_are_refused():
+    low = read_rest_point(CASES / "rest_point_3v0.txt")
+    high = read_rest_point(CASES / "rest_point_3v6.txt")
+    with pytest.raises(MeasurementError):
+        nodeset_lines(high, low, 3.6, 3.0)
+
+
+def test_the_core_and_device_lines_are_left_out():
+    voltages = read_rest_point(CASES / "rest_point_3v0.txt")
+    assert "xchannel.xcore.net_1" not in voltages
+    assert not any(name.startswith("m.") for name in voltages)
+    assert "ibias" not in voltages
+
+
+def test_missing_listing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_rest_point(tmp_path / "absent.txt")
+
+
+def test_garbled_voltage_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("in = 2.1\nxchannel.x = two\n")
+    with pytest.raises(MeasurementError):
+        read_rest_point(path)
+
+
+def test_listing_without_the_channel_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("ibias = 1.8\n")
+    with pytest.raises(MeasurementError):
+        read_rest_point(path)
+
+
+def test_rest_points_naming_different_nodes_fail():
+    low = read_rest_point(CASES / "rest_point_3v0.txt")
+    high = dict(low)
+    high["xchannel.extra"] = 1.0
+    with pytest.raises(MeasurementError):
+        nodeset_lines(low, high, 3.0, 3.6)
