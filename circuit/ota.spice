@@ -32,19 +32,24 @@ xcascode_n x vcn fold vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=4 ad=34.8 as
 * Only this branch pulls x up. A charge of the other sign drops in by up to 9 mV at 0.15 pC,
 * and the input device then sends g_m times that, about 40 uA, into fold; at 12 uA the folding
 * cascode cut off, fold rose by 0.28 V and x overshot. 41 uA keeps the cascode conducting.
-* Both devices sit near weak inversion, so the pair needs about 0.3 V and x can rise 0.35 V
-* above ref at 3.0 V (ref at 0.785 of vdd). 4800 um2 of gate keeps the source's 1/f small.
+* Both devices sit near weak inversion, and the source is held at only 0.12 to 0.15 V, the
+* start of its saturation, so x can rise about 0.45 V above ref at 3.0 V (ref at 0.785 of
+* vdd): 0.34 V for 0.15 pC with caps low, plus 64 mV of leakage shift at -0.5 nA. 4800 um2 of
+* gate keeps the source's 1/f small.
 xsource source vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=4 nf=16 ad=348 as=348 pd=1209 ps=1409
 xcascode_p x load_gate source vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad=58 as=58 pd=204.6 ps=404.6
 
 * load cascode gate
 * Its own gate line, not vcp. On vcp the cascode's overlap coupled x's step into the input
 * cascode's gate, which moved the input device's drain and cost 1% of charge gain.
-* 1 uA from a copy of the folding sink sets a long diode 0.2 V above the cascode's V_SG,
-* which leaves that much across the load source.
-xcascode_bias_sink load_gate vbn cascode_bias_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2.6 l=5 ad=0.754 as=0.754 pd=6.38 ps=6.38 $ the folding sink at 1/230
-xcascode_bias_degeneration cascode_bias_source vss vss sky130_fd_pr__res_high_po w=1 l=1328 $ twice vbn's resistor, 1 uA
-xcascode_bias_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ strongly inverted, long against 1/f
+* 2 uA from a copy of the folding sink sets a long diode 0.12 to 0.15 V above the cascode's
+* V_SG, which leaves that much across the load source. At 0.2 V the cascode left saturation
+* when x rose by 0.15 pC from its rest point at -0.5 nA of leakage. The diode's and the
+* sink's noise reach x through the source's output resistance, which is lower so close to its
+* edge; at 1 uA they cost 0.3 e- more of ENC at ff_hot than at 2 uA.
+xcascode_bias_sink load_gate vbn cascode_bias_source vss sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ the folding sink at 1/115, as vbn's diode
+xcascode_bias_degeneration cascode_bias_source vss vss sky130_fd_pr__res_high_po w=1 l=664 $ vbn's resistor, 2 uA
+xcascode_bias_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ strongly inverted, long against 1/f; its W sets the source's V_SD
 xcascode_bias_filter load_gate vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, holds the gate against x's step
 
 .ends ota

@@ -484,21 +484,30 @@ The stability bench fell back to a transient operating point
 
 At ss_cold_caps_low the stability bench's operating point failed and fell back to a transient
 one with x 763 mV from ref, so the run was refused (``signoff sim
-signoff/crossings/crossings.toml stability --corner ss_cold_caps_low`` at the commit before,
-extracted core). The load cascode's gate line and the load source's node, added with the
-41 uA load branch, had no nodeset. Every deck with the channel's
-nodeset line now also sets load_gate at vdd - 1.25 V and the source at vdd - 0.13 V, and the
-bench converges there with 81.45 and 69.27 degrees (``signoff sim
-signoff/crossings/crossings.toml stability --corner ss_cold_caps_low --out
-build/room2/st_sccl``, extracted core).
+signoff/crossings/crossings.toml stability --corner ss_cold_caps_low``, extracted core). The
+load cascode's gate line and the load source's node, added with the 41 uA load branch, had
+no nodeset. The stability deck now sets load_gate at vdd - 1.25 V and the source at
+vdd - 0.13 V, and converges there with 81.45 and 69.27 degrees.
 
-Still open: with the load source this close to its edge, the operating point of mismatch
-sample 2 of the linearity bench at ss_hot_res_high_caps_low fails and falls back to a
-transient one that ends with x at 3.0 V and in at 1.28 V, so inl_mismatch_crossing and
-tail_mismatch are not measured (``signoff sim signoff/channel.toml linearity --corner
-ss_hot_res_high_caps_low --out build/room2/lin_x``; the other nine samples read 0.108 to
-0.172% FS). An operating-point deck over the same ten samples (``signoff sim
-build/room2/scratch.toml op_probe --corner ss_hot_res_high_caps_low --samples 10``) converges
-in all ten with the circuit of the commit before, fails in sample 4 with attempt 1's diode and
-in sample 2 with this one, whatever nodesets on fold, in, x, load_gate and the source were
-tried.
+Operating points fell back under mismatch
+-----------------------------------------
+
+With the fast reset in place, and more so with attempt 3 above, operating points under
+mismatch fell back to transient ones: 5 of 10 samples of the leakage bench at tt, and sample 2
+of the linearity bench at ss_hot_res_high_caps_low, which voided tail_mismatch,
+leakage_gain_shift_mismatch and inl_mismatch_crossing. A scratch deck of three operating
+points (no leakage, +0.5 and -0.5 nA) over ten samples fell back in 4 to 10 of 60 at tt and
+ss_hot_res_high_caps_low whatever the options (itl1, gminsteps, gminfactor, srcsteps, abstol,
+pivrel, vntol), in none without the fast sink or with the sink's in side led to vdd, and in
+one to four with the OTA's 12 uA load branch. The decks started from four to six
+nodesets, two of them 0.5 V off since ref became a share of vdd. The sink's 100 nA onto in,
+switched by the trigger's latch, sits in the loop around the nA reset pair, and Newton passed
+through states where it acted. Every deck now includes bench/nodeset.spice, the channel's
+whole rest point (121 nodes outside the drawn core, each a straight line in vdd), which
+``make nodeset`` writes from two runs of bench/rest_point.spice at tt, 3.0 and 3.6 V. The same
+scratch deck then converged in all 120 cases at tt, ss_cold, ff_hot and
+ss_hot_res_high_caps_low, and with attempt 3 the linearity bench at ss_hot_res_high_caps_low
+converged in all ten samples (INL 0.108 to 0.172% FS) and the linearity and leakage benches
+at tt in all ten (``signoff sim`` on a scratch copy, extracted core). The nodeset file names
+the circuits' nodes, so ``make nodeset`` must follow a change to a circuit; a node that is gone
+voids every bench.
