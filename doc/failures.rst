@@ -370,7 +370,7 @@ overlap coupled the step of ``x`` into vcp, which the input cascode shares, so t
 device's drain moved with ``x`` and ``in`` held 40% more charge; with 100 pF on vcp instead of
 10 the loss went away (``diag_e6c``). R0's share of the ENC grows as the gain falls.
 
-Attempt 4, the design as it stands: the load cascode gets its own gate, a strongly inverted
+Attempt 4, kept: the load cascode gets its own gate, a strongly inverted
 diode fed by 1 uA from a copy of the folding sink, with 10 pF to vdd, and vcp goes back to the
 input cascode alone. The load branch carries 41 uA and the input device 196 uA at tt, from
 the same folding sink. ``signoff sim signoff/channel.toml other_sign --corner CORNER --out

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import MeasurementError
+from .linearity import charge_gain
+from .series import checked_series
 
 
 @dataclass
@@ -31,15 +33,7 @@ class TotLine:
 
 
 def _trace(time, values, name):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise MeasurementError(f"{name}: time and values must be one-dimensional and of one length, at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasurementError(f"{name}: trace holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{name}: time does not increase")
-    return time, values
+    return checked_series(time, values, name, least=2)
 
 
 def crossings(time, values, level, name="trace"):
@@ -90,19 +84,8 @@ def tot_line(charges, widths, top_charge=None):
 
     top_charge defaults to the largest charge.
     """
-    charges = np.asarray(charges, dtype=float)
     widths = np.asarray(widths, dtype=float)
-    if charges.ndim != 1 or charges.shape != widths.shape or charges.size < 3:
-        raise MeasurementError("time over threshold: need at least three charges, each with one width")
-    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(widths))):
-        raise MeasurementError("time over threshold: a charge or width is not finite")
-    if np.any(widths <= 0):
+    if widths.size and np.any(widths <= 0):
         raise MeasurementError("time over threshold: a width is not positive")
-    if np.unique(charges).size != charges.size:
-        raise MeasurementError("time over threshold: a charge appears twice")
-    slope, intercept = np.polyfit(charges, widths, 1)
-    top = slope * (charges.max() if top_charge is None else top_charge) + intercept
-    if not top > 0:
-        raise MeasurementError("time over threshold: the line is not positive at the top charge")
-    residuals = widths - (slope * charges + intercept)
-    return TotLine(float(slope), float(intercept), residuals, float(top), float(100 * np.max(np.abs(residuals)) / top))
+    line = charge_gain(charges, widths, full_charge=top_charge)
+    return TotLine(line.gain, line.offset, line.residuals, line.full_scale, line.inl_pct)
