@@ -205,3 +205,27 @@ An earlier run on the first cut's circuit, with the same benches on the schemati
 INL by far at 3.0 V with the capacitors low (1.63% FS at ss, 0 C), and a run on the first
 version of the supply-shared ``ref`` missed it with the resistors high and the capacitors low
 (0.448% FS at ss, 70 C). The design failure notes give the cause and the fix of each.
+
+Run with the fast reset and the 41 uA load branch
+-------------------------------------------------
+
+The table above is from the circuits of afa7eab. ``make crossings`` was run again at commit
+48824b5, whose circuits add the OTA's 41 uA load branch and the fast reset, with the core
+extracted as before. The table could not be made from that summary, because four stability
+runs gave no figure. The figures, from ``build/crossings/summary.txt`` of that run:
+
+- INL is at most 0.141% FS (ff_hot_3v0_res_high_caps_low), the charge gain spans 0.760 to
+  0.926 V/pC, the leakage gain shift is at most 0.094%, and start-up takes at most 24.9 ms.
+  ``x`` falls no lower than 1.027 V at full scale.
+- The enc row is missed at two crossings: 451.2 e- at ss_hot_caps_low and 450.2 e- at
+  ff_hot_3v0_caps_low, against 450. It reads 363.4 to 409.7 e- at the other five. The 41 uA
+  load branch raised the ENC at the hot corners with the resistors low by about 4 to 5 e-.
+- The stability bench's operating point fell back to a transient one at ss_hot_caps_low,
+  ff_hot_3v0_caps_low, ff_hot_3v0_caps_high and ff_hot_3v0_res_high_caps_low, so stability is
+  not shown there. The stability deck wires the blocks itself and does not use the benches'
+  whole rest-point nodesets. It reads 69.3 to 69.9 deg at the other three crossings.
+- The power row, which the specification states at tt alone, reads 1.417 mW at
+  ff_cold_caps_high (3.6 V).
+
+Both misses stand in ``signoff/pending`` until they are mended.
+

@@ -425,7 +425,8 @@ The fast reset's linearity was the simulator's step
 
 With a 50 ns largest step the release edge moved by up to a step from one charge to the next,
 and tot_inl_pct read 0.034% at tt, against 0.006% at 10 ns. The deck now takes 20 ns steps,
-which read 0.004% at tt with widths within 5 ns of the 10 ns run, in 46 s for the five charges.
+which read 0.004% at tt with widths within 5 ns of the 10 ns run, in 46 s for the five charges
+(``signoff sim`` of scratch copies of the deck at each step at tt, extracted core).
 
 
 Charges of the other sign read low under leakage

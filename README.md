@@ -51,33 +51,35 @@ The core is drawn as a common centroid in Magic from the kit's device generators
 
 Every figure below is from `signoff run signoff/channel.toml` at commit 72b2d01, run by `.ci/run` in a clean clone. It simulates the drawn core, extracted with its capacitance by Magic, and the other blocks as transistor netlists with junction areas and the estimated wire loads between blocks. The worst figure is taken over the six sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and ss_hot_res_high_caps_low (3.0 V, 70 C, res high and cap low), the worst crossing of the specification's ranges.
 
-| Row | Limit | Extracted, tt | Extracted, worst | Bench |
-|---|---|---|---|---|
-| function_typical, pulse height for 0.3 pC | 216.75 to 293.25 mV | 251.6 mV | tt only | function |
-| function | 216.75 to 293.25 mV | 251.6 mV | 228.7 (ss_hot) to 278.9 mV | function |
-| power, at tt | at most 1.3 mW | 1.277 mW | tt only | function |
-| charge_gain | 0.7225 to 0.9775 V/pC | 0.836 V/pC | 0.761 (ss_hot) to 0.926 V/pC | linearity |
-| inl | at most 0.2% FS | 0.077% FS | 0.139% FS | linearity |
-| inl_mismatch_crossing, worst of 10 samples at ss_hot_res_high_caps_low | at most 0.2% FS | crossing only | 0.172% FS (0.108 to 0.172) | linearity |
-| tail | at most 0.1% FS | 0.014% FS | 0.020% FS | linearity |
-| tail_mismatch, worst of 10 samples at tt | at most 0.1% FS | 0.022% FS | tt only | linearity |
-| leakage_gain_shift | at most 1% | 0.050% | 0.084% | leakage |
-| leakage_gain_shift_mismatch, worst of 10 samples at tt | at most 1% | 0.084% | tt only | leakage |
-| other_sign, 0.03 to 0.15 pC of the other sign against +0.15 pC | at most 1% | 0.52% | 0.80% (ff_cold) | other_sign |
-| other_sign_leakage, the same at -0.5 nA | at most 1% | 0.63% | 0.91% (ff_cold) | other_sign |
-| rise_time | at most 250 ns | 64.0 ns | 73.7 ns | linearity |
-| enc, estimated from .noise | at most 450 e- rms | 397.5 e- | 449.4 e- (ff_hot) | noise |
-| stability, worst loop | at least 60 deg | 69.9 deg | 68.8 deg (ff_cold) | stability |
-| startup | at most 50 ms | 17.3 ms | 28.7 ms (ff_hot) | startup |
-| fast_reset_typical, time over threshold from its line, 1.2 to 6.0 pC | at most 1% of the largest | 0.005% | tt only | fast_reset |
-| fast_reset | at most 1% of the largest | 0.005% | 0.031% (ff_cold) | fast_reset |
-| fast_reset_slope, time over threshold per pC | 8 to 12 us/pC | 9.56 us/pC | 8.74 (ff_hot) to 10.59 us/pC | fast_reset |
-| tot_logic, failures of the counter's bench | 0 | 0 | no corners | tot_logic |
-| tot_logic_reset, unknown outputs after reset | 0 | 0 | no corners | tot_logic |
-| tot_flow_violations, routing and antenna | 0 | 0 | no corners | tot_flow |
-| tot_flow_setup_slack, worst of ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 4.45 ns | no corners | tot_flow |
-| tot_flow_hold_slack, the same | at least 0 ns | 0.159 ns | no corners | tot_flow |
-| model_agreement, the model's gain against the transistors' | at most 3% | 0.22% | 0.50% (ff_cold) | model |
+| Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
+|---|---|---|---|---|---|
+| function_typical, pulse height for 0.3 pC | 216.75 to 293.25 mV | 251.6 mV | tt only | 261.0 mV | function |
+| function | 216.75 to 293.25 mV | 251.6 mV | 228.7 (ss_hot) to 278.9 mV | 236.5 to 290.6 mV | function |
+| power, at tt | at most 1.3 mW | 1.277 mW | tt only | 1.277 mW | function |
+| charge_gain | 0.7225 to 0.9775 V/pC | 0.836 V/pC | 0.761 (ss_hot) to 0.926 V/pC | 0.787 to 0.964 V/pC | linearity |
+| inl | at most 0.2% FS | 0.077% FS | 0.139% FS | 0.211% FS, missed | linearity |
+| inl_mismatch_crossing, worst of 10 samples at ss_hot_res_high_caps_low | at most 0.2% FS | crossing only | 0.172% FS (0.108 to 0.172) | not run | linearity |
+| tail | at most 0.1% FS | 0.014% FS | 0.020% FS | 0.008% FS | linearity |
+| tail_mismatch, worst of 10 samples at tt | at most 0.1% FS | 0.022% FS | tt only | not run | linearity |
+| leakage_gain_shift | at most 1% | 0.050% | 0.084% | 0.199% | leakage |
+| leakage_gain_shift_mismatch, worst of 10 samples at tt | at most 1% | 0.084% | tt only | not run | leakage |
+| other_sign, 0.03 to 0.15 pC of the other sign against +0.15 pC | at most 1% | 0.52% | 0.80% (ff_cold) | 0.83% | other_sign |
+| other_sign_leakage, the same at -0.5 nA | at most 1% | 0.63% | 0.91% (ff_cold) | 0.88% | other_sign |
+| rise_time | at most 250 ns | 64.0 ns | 73.7 ns | 73.7 ns | linearity |
+| enc, estimated from .noise | at most 450 e- rms | 397.5 e- | 449.4 e- (ff_hot) | 449.3 e- | noise |
+| stability, worst loop | at least 60 deg | 69.9 deg | 68.8 deg (ff_cold) | 68.8 deg | stability |
+| startup | at most 50 ms | 17.3 ms | 28.7 ms (ff_hot) | 28.6 ms | startup |
+| fast_reset_typical, time over threshold from its line, 1.2 to 6.0 pC | at most 1% of the largest | 0.005% | tt only | 0.005% | fast_reset |
+| fast_reset | at most 1% of the largest | 0.005% | 0.031% (ff_cold) | 0.041% | fast_reset |
+| fast_reset_slope, time over threshold per pC | 8 to 12 us/pC | 9.56 us/pC | 8.74 (ff_hot) to 10.59 us/pC | 8.74 to 10.59 us/pC | fast_reset |
+| tot_logic, failures of the counter's bench | 0 | 0 | no corners | logic, no schematic | tot_logic |
+| tot_logic_reset, unknown outputs after reset | 0 | 0 | no corners | logic, no schematic | tot_logic |
+| tot_flow_violations, routing and antenna | 0 | 0 | no corners | logic, no schematic | tot_flow |
+| tot_flow_setup_slack, worst of ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 4.45 ns | no corners | logic, no schematic | tot_flow |
+| tot_flow_hold_slack, the same | at least 0 ns | 0.159 ns | no corners | logic, no schematic | tot_flow |
+| model_agreement, the model's gain against the transistors' | at most 3% | 0.22% | 0.50% (ff_cold) | not run | model |
+
+The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup other_sign fast_reset --schematic --samples 0` at commit 48824b5, whose circuits are those of 72b2d01, worst over the same corners. The schematic misses the inl row at ss_hot_res_high_caps_low, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF. The rows are judged on the extracted core.
 
 Every row is met at every corner, the faults check catches the five planted faults of the channel (and the core's configuration its layout fault), and both runs end in SIGNOFF PASS. The stretch rows are printed and gate nothing: enc_stretch misses its 300 e- at every corner, inl_model_stretch reads 0.16% FS at tt against 0.05%, and fast_reset_stretch reads at most 0.031% against 0.1%. The rows other_sign, other_sign_leakage, inl_mismatch_crossing, leakage_gain_shift_mismatch and fast_reset_slope are the project's own. The ENC at ff_hot has only 0.6 e- of margin. The 41 uA load branch that charges of the other sign need costs it, because a weakly inverted load source's current noise grows with its current (see `doc/failures.rst`).
 
@@ -89,7 +91,7 @@ With every pair, tail and source unit of the core at full shot noise, which the 
 
 The plot comes from a linearity run at tt on the extracted core, before the 41 uA load branch. `make curves` draws it again from a fresh run, with the input noise spectrum, the ENC against shaping time and the overload recovery beside it in `doc/`.
 
-The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`, and `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`; both records predate the 41 uA load branch and the fast reset. The channel keeps its gain for charges of the other sign up to 0.15 pC, a quarter of full scale. Twice that, 0.3 pC, takes `x` to 2.91 V at ss_hot_res_high_caps_low and reads 12.8% low (a scratch run at the review of the change, see `doc/design_review.rst`).
+The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`. Its run at commit 48824b5 misses the enc row at ss_hot_caps_low (451.2 e-) and ff_hot_3v0_caps_low (450.2 e-), and the stability bench's operating point fails at four crossings; both stand in `signoff/pending`. `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`; that record predates the 41 uA load branch and the fast reset. The channel keeps its gain for charges of the other sign up to 0.15 pC, a quarter of full scale. Twice that, 0.3 pC, takes `x` to 2.91 V at ss_hot_res_high_caps_low and reads 12.8% low (a scratch run at the review of the change, see `doc/design_review.rst`).
 
 Every bench starts its operating points from `bench/nodeset.spice`, the channel's whole rest point, which `make nodeset` writes again from two runs at tt. It must be run after any change to a circuit. With the fast reset's latch and sink in the loop, operating points started from a few nodes fell back to transient ones under mismatch (`doc/failures.rst`).
 
@@ -155,7 +157,7 @@ Wall times on this machine:
 |---|---|---|
 | one linearity run at tt (`signoff sim signoff/channel.toml linearity --corner tt --samples 0`) | 60 s | 60 s |
 | the whole CI (`.ci/run` in a clean clone with an empty HOME), at commit 72b2d01; on two cores another CI run shared the machine's other six cores for the last 14 minutes | 14.9 min | 34.9 min |
-| `make crossings`, seven corners, two runs at a time, before the fast reset | 7.3 min | not run |
+| `make crossings`, seven corners, two runs at a time, at commit 48824b5 | 9.7 min | not run |
 | `make mismatch MISMATCH_JOBS=6`, 100 samples, before the fast reset | 24.7 min | not run |
 | one 6.0 pC fast reset at tt, 100 us with 50 ns steps, 2177 time points (the deck cut to one charge) | 8.5 s | not run |
 | the fast_reset bench at tt, five charges with 20 ns steps (`signoff sim signoff/channel.toml fast_reset --corner tt`, on one core) | 36 s | 36 s |
