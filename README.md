@@ -157,7 +157,7 @@ Wall times on this machine:
 |---|---|---|
 | one linearity run at tt (`signoff sim signoff/channel.toml linearity --corner tt --samples 0`) | 60 s | 60 s |
 | the whole CI (`.ci/run` in a clean clone with an empty HOME), at commit 72b2d01; on two cores another CI run shared the machine's other six cores for the last 14 minutes | 14.9 min | 34.9 min |
-| `make crossings`, seven corners, two runs at a time, at commit 48824b5 | 9.7 min | not run |
+| `make crossings`, seven corners, two runs at a time, at commit 48824b5, beside a schematic run of eight benches | 9.7 min | not run |
 | `make mismatch MISMATCH_JOBS=6`, 100 samples, before the fast reset | 24.7 min | not run |
 | one 6.0 pC fast reset at tt, 100 us with 50 ns steps, 2177 time points (the deck cut to one charge) | 8.5 s | not run |
 | the fast_reset bench at tt, five charges with 20 ns steps (`signoff sim signoff/channel.toml fast_reset --corner tt`, on one core) | 36 s | 36 s |
