@@ -5,9 +5,10 @@ SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSING_CORNERS := ss_cold_caps_low ss_hot_caps_low ff_hot_3v0_caps_low ff_hot_3v0_caps_high ff_cold_caps_high \
-	ss_hot_res_high_caps_low ff_hot_3v0_res_high_caps_low
-# the long start-up first, so that the two lanes end together
-CROSSING_BENCHES := startup linearity leakage stability noise function
+	ss_hot_res_high_caps_low ff_hot_3v0_res_high_caps_low ss_hot_res_low_caps_high ff_hot_res_low_caps_high \
+	ss_cold_res_high_caps_low ff_cold_res_high_caps_low
+# the long start-up first, so that the three lanes end together
+CROSSING_BENCHES := startup linearity fast_reset leakage other_sign stability noise function
 SAMPLES := 100
 MISMATCH_JOBS := 2
 
@@ -59,12 +60,12 @@ pending:
 
 test: pytest signoff pending
 
-# each bench at each crossing corner, two at a time, outside CI
+# each bench at each crossing corner, three at a time, outside CI
 crossings: venv layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-		xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim signoff/crossings/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
+		xargs -P 3 -L 1 sh -c '$(SIGNOFF) sim signoff/crossings/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
 			--out build/crossings/$${0}_$$1 > build/crossings/$${0}_$$1.log 2>&1; echo "$$0 at $$1: signoff sim exit $$?"'
 	$(PYTHON) bench/crossings.py summary build/crossings --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES)
 
@@ -153,8 +154,9 @@ logic: venv
 	$(SIGNOFF) sim signoff/channel.toml tot_logic --corner tt --out build/logic/tot_logic
 	$(SIGNOFF) sim signoff/channel.toml tot_flow --corner tt --out build/logic/tot_flow
 
-# the benches' nodesets, bench/nodeset.spice, from the channel's rest point at 3.0 and 3.6 V at tt;
-# run again after a change to a circuit, since a node that no longer exists voids every bench
+# the benches' nodesets, bench/nodeset.spice and bench/nodeset_leaves.spice, from the channel's rest
+# point at 3.0 and 3.6 V at tt; run again after a change to a circuit, since a node that no longer
+# exists voids every bench
 nodeset: venv layout
 	rm -rf build/nodeset
 	$(SIGNOFF) sim signoff/records/records.toml rest_point --corner tt --at vdd=3.0,3.6 --samples 0 --out build/nodeset

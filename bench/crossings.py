@@ -23,13 +23,31 @@ COLUMNS = [
     ("ENC (e- rms)", "noise", "enc_e", "enc", "{:.1f}"),
     ("Phase margin (deg)", "stability", "phase_margin_deg", "stability", "{:.1f}"),
     ("Settling (ms)", "startup", "settle_ms", "startup", "{:.2f}"),
+    ("Other sign (%)", "other_sign", "gain_mismatch_pct", "other_sign", "{:.2f}"),
+    ("Other sign at -0.5 nA (%)", "other_sign", "gain_mismatch_leakage_pct", "other_sign_leakage", "{:.2f}"),
+    ("Time over threshold INL (%)", "fast_reset", "tot_inl_pct", "fast_reset", "{:.3f}"),
+    ("Time over threshold slope (us/pC)", "fast_reset", "tot_slope_us_per_pc", "fast_reset_slope", "{:.2f}"),
+]
+# the noise bench's shares, e- rms
+SHARES = [
+    ("R0", "enc_r0_e"),
+    ("Core", "enc_core_e"),
+    ("Input device and folding sink", "enc_input_device_e"),
+    ("Rest of the OTA", "enc_ota_other_e"),
+    ("Follower", "enc_follower_e"),
+    ("vload buffer", "enc_vload_buffer_e"),
+    ("Bias lines", "enc_bias_other_e"),
+    ("Fast reset", "enc_fast_reset_e"),
+    ("enc", "enc_e"),
+    ("Full shot noise", "enc_full_shot_e"),
 ]
 SECTION = re.compile(r"^== (\w+) at (\w+)$")
 VERDICT = re.compile(r"^row (\w+), ([^:]+):")
 
 
 def required(bench):
-    return [figure for _, name, figure, _, _ in COLUMNS if name == bench]
+    figures = [figure for _, name, figure, _, _ in COLUMNS if name == bench]
+    return figures + [figure for _, figure in SHARES] if bench == "noise" else figures
 
 
 def run_section(folder, bench, corner):
@@ -131,6 +149,34 @@ def table(args):
     return 0
 
 
+def noise_runs(folder):
+    """Corner -> figures of each noise run below a folder of signoff's runs (spec/noise/CORNER/post.log)."""
+    runs = {}
+    for log in sorted(Path(folder).glob("*/post.log")):
+        runs[log.parent.name] = figures_of(log.read_text(errors="replace"), str(log))
+    if not runs:
+        raise MeasurementError(f"{folder}: no noise run")
+    return runs
+
+
+def shares(args):
+    """The noise bench's shares at every corner of a summary, or of a folder of noise runs, as a table."""
+    if args.runs:
+        runs = noise_runs(args.summary)
+    else:
+        _, summary_runs, _ = read_summary(args.summary)
+        runs = {corner: benches["noise"][0] for corner, benches in summary_runs.items() if "noise" in benches}
+        if not runs:
+            raise MeasurementError(f"{args.summary}: no noise run")
+    out = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+    out += [f"     - {heading}" for heading, _ in SHARES]
+    for corner, figures in runs.items():
+        out.append(f"   * - {corner}")
+        out += [f"     - {one_figure(figures, figure, f'noise at {corner}'):.1f}" for _, figure in SHARES]
+    print("\n".join(out))
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
@@ -140,9 +186,12 @@ def main():
     collect.add_argument("--benches", nargs="+", required=True)
     rows = commands.add_parser("table", help="print the table of doc/crossings.rst from a summary")
     rows.add_argument("summary", type=Path)
+    noise = commands.add_parser("shares", help="print the noise bench's shares at every corner of a summary")
+    noise.add_argument("summary", type=Path, help="a summary, or with --runs a folder such as spec/noise of a run")
+    noise.add_argument("--runs", action="store_true", help="read every CORNER/post.log below the folder")
     args = parser.parse_args()
     try:
-        return summary(args) if args.command == "summary" else table(args)
+        return {"summary": summary, "table": table, "shares": shares}[args.command](args)
     except MeasurementError as error:
         print(error, file=sys.stderr)
         return 1

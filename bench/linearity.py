@@ -3,7 +3,8 @@
 import numpy as np
 
 from common import check_trigger, fail_on_bad_run, load_transient, report, run_folder
-from measure import MeasurementError, charge_gain, fitted_height, measure_pulse, settled_step, worst
+from measure import (MeasurementError, charge_gain, fitted_height, measure_pulse, probe_capacitance, read_raw,
+                     settled_step, steepest_fall, tracking_capacitance, worst)
 from measure.pulse import FIT_START
 
 START = 2e-6
@@ -11,6 +12,9 @@ START = 2e-6
 CENTRE = START + 12e-9
 CHARGES = ["0.03p", "0.075p", "0.15p", "0.225p", "0.3p", "0.375p", "0.45p", "0.525p", "0.6p"]
 FULL_CHARGE = 0.6
+# node0's capacitance is read in the shaper's band, out's near the rate of a full-scale edge
+CAPACITANCE_FREQUENCY = 100e3
+TRACKING_FREQUENCY = 1e6
 
 
 def picocoulomb(text):
@@ -19,7 +23,7 @@ def picocoulomb(text):
 
 def main():
     folder = run_folder()
-    fail_on_bad_run(folder)
+    figures = fail_on_bad_run(folder)
     waves = {q: load_transient(folder / f"linearity_{q}") for q in CHARGES}
 
     pulses = {q: measure_pulse(w["time"], w["v(out)"], START, name=f"out at {q}C") for q, w in waves.items()}
@@ -60,6 +64,30 @@ def main():
     report("follower_gain_rest", pulses["0.03p"].amplitude / node0["0.03p"].amplitude)
     report("follower_gain_full_scale", (pulses["0.6p"].amplitude - pulses["0.525p"].amplitude)
            / (node0["0.6p"].amplitude - node0["0.525p"].amplitude))
+
+    # node0's capacitance at rest, and out's fastest fall against node0's steepest fall at full scale
+    probes = {}
+    for driven in ("node0", "out"):
+        plot = read_raw(folder / f"linearity_probe_{driven}")[-1]
+        for vector in ("frequency", "v(xchannel.node0)", "v(out)"):
+            if vector not in plot:
+                raise MeasurementError(f"linearity_probe_{driven}: no vector {vector}")
+        probes[driven] = plot
+    frequency = np.real(probes["node0"]["frequency"])
+    report("node0_capacitance_pf", 1e12 * probe_capacitance(frequency, probes["node0"]["v(xchannel.node0)"],
+                                                            CAPACITANCE_FREQUENCY, name="node0"))
+    out_capacitance = tracking_capacitance(frequency, probes["node0"]["v(xchannel.node0)"], probes["node0"]["v(out)"],
+                                           probes["out"]["v(xchannel.node0)"], probes["out"]["v(out)"],
+                                           TRACKING_FREQUENCY, name="out")
+    sink = figures.get("sink_current_ua")
+    if not sink or not sink[0] > 0:
+        raise MeasurementError("no positive sink current in the log")
+    out_fall = 1e-6 * sink[0] / out_capacitance
+    node0_fall = steepest_fall(full["time"], full["v(xchannel.node0)"], START, START + 1e-6, "node0 at 0.6pC")
+    report("out_capacitance_pf", 1e12 * out_capacitance)
+    report("out_fall_v_per_us", 1e-6 * out_fall)
+    report("node0_fall_v_per_us", 1e-6 * node0_fall)
+    report("slew_margin", out_fall / node0_fall)
     check_trigger(waves.values())
 
 

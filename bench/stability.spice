@@ -27,10 +27,7 @@ iprobe_x 0 x dc 0 ac 0
 vprobe_vload vload_sense vload dc 0 ac 0
 iprobe_vload 0 vload_sense dc 0 ac 0
 
-.nodeset v(in)={vdd-0.9} v(x)={0.785*vdd} v(node0)={vdd-0.52} v(ref)={0.785*vdd} v(xota.load_gate)={vdd-1.25} v(xota.source)={vdd-0.13}
-+ v(xtrigger.state)=0 v(xtrigger.state_b)={vdd} v(xtrigger.set)=0 v(xtrigger.set_b)={vdd}
-+ v(xtrigger.clear)={vdd} v(xtrigger.trip_out)=0 v(reset_on)=0 v(reset_on_b)={vdd}
-+ v(xfast_sink.gate_in)=0 v(xfast_sink.gate_dump)={vdd-1.5}
+.include bench/nodeset_leaves.spice
 .save v(x) v(ref) v(vload_sense) i(vprobe_x) i(vprobe_vload)
 
 .control

@@ -138,10 +138,10 @@ xntimer startup nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.
 * vload follower
 * The input device's source is the sense port, joined to vload at R0 in the channel, so the
 * stability bench can open this loop between the two.
-xfollow drive filtered vload_sense vdd sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=2 nf=20 ad=290 as=290 pd=1011.6 ps=1111.6 $ 27 uA at tt, 2000 um2 of gate for low 1/f
+xfollow drive filtered vload_sense vdd sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=2 nf=40 ad=580 as=580 pd=2023 ps=2223 $ 27 uA at tt, 4000 um2 of gate for low 1/f; 8000 um2 cost 5 deg of the loop's margin for 2 e-
 xrsink drive vss vss sky130_fd_pr__res_high_po w=1.41 l=348 $ sets 27 uA at tt (20 to 37 uA over the corners), no bias line noise
 xoutput vload drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=29.0 as=29.0 pd=202.32 ps=202.32 $ shunt feedback, sources R0's current
-xccomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=62.45 l=62.45 $ 7.8 pF, dominant pole
+xccomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, dominant pole; 7.8 pF left 65 deg with the wider sense device
 xcload vload vss sky130_fd_pr__cap_mim_m3_1 w=40.00 l=40.00 $ 3.2 pF
 * OTA lines
 * Each line is the reference branch that the OTA's device is scaled from. The sink and

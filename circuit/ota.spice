@@ -42,14 +42,17 @@ xcascode_p x load_gate source vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=4 ad
 * load cascode gate
 * Its own gate line, not vcp. On vcp the cascode's overlap coupled x's step into the input
 * cascode's gate, which moved the input device's drain and cost 1% of charge gain.
-* 2 uA from a copy of the folding sink sets a long diode 0.12 to 0.15 V above the cascode's
+* 4 uA from a copy of the folding sink sets a long diode 0.12 to 0.15 V above the cascode's
 * V_SG, which leaves that much across the load source. At 0.2 V the cascode left saturation
 * when x rose by 0.15 pC from its rest point at -0.5 nA of leakage. The diode's and the
 * sink's noise reach x through the source's output resistance, which is lower so close to its
-* edge; at 1 uA they cost 0.3 e- more of ENC at ff_hot than at 2 uA.
-xcascode_bias_sink load_gate vbn cascode_bias_source vss sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ the folding sink at 1/115, as vbn's diode
-xcascode_bias_degeneration cascode_bias_source vss vss sky130_fd_pr__res_high_po w=1 l=664 $ vbn's resistor, 2 uA
-xcascode_bias_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ strongly inverted, long against 1/f; its W sets the source's V_SD
+* edge. At a fixed V_SG their noise voltage falls with the line's current: 4 uA instead of 2
+* takes 0.3 e- off the ENC at 3.0 V, 70 C with resistors and capacitors low. A larger filter
+* capacitor does as much, but it holds x's step, coupled through the cascode's overlap, for
+* microseconds and doubled the tail at full scale.
+xcascode_bias_sink load_gate vbn cascode_bias_source vss sky130_fd_pr__nfet_g5v0d10v5 w=10.4 l=5 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ the folding sink at 1/57, twice vbn's diode
+xcascode_bias_degeneration cascode_bias_source vss vss sky130_fd_pr__res_high_po w=1 l=332 $ half vbn's resistor, 4 uA
+xcascode_bias_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ strongly inverted, long against 1/f; its W/I sets the source's V_SD
 xcascode_bias_filter load_gate vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, holds the gate against x's step
 
 .ends ota

@@ -5,7 +5,7 @@ The five sign-off corners move supply, temperature and passives together with th
 transistors. The slow corners run at 3.0 V with resistors and capacitors high, the fast ones
 at 3.6 V with them low. The specification's ranges (3.0 to 3.6 V, 0 to 70 C) allow other
 combinations, and the passives of a wafer need not follow its transistors. We therefore run
-every bench once at seven crossings that the sign-off corners leave out. The runs are outside
+every bench once at eleven crossings that the sign-off corners leave out. The runs are outside
 CI and judge each figure against the same rows as the sign-off.
 
 Corners
@@ -62,13 +62,38 @@ Corners
      - 70
      - resistors high, capacitors low
      - fast and hot at the low supply, with the capacitors against the resistors
+   * - ss_hot_res_low_caps_high
+     - ss
+     - 3.0
+     - 70
+     - resistors low, capacitors high
+     - slow and hot, with the resistors against the capacitors the other way
+   * - ff_hot_res_low_caps_high
+     - ff
+     - 3.6
+     - 70
+     - resistors low, capacitors high
+     - fast and hot, the lowest charge gain
+   * - ss_cold_res_high_caps_low
+     - ss
+     - 3.0
+     - 0
+     - resistors high, capacitors low
+     - slow and cold, with the capacitors against the resistors
+   * - ff_cold_res_high_caps_low
+     - ff
+     - 3.6
+     - 0
+     - resistors high, capacitors low
+     - fast and cold, the highest charge gain
 
-Poly resistors and MIM capacitors come from separate process steps, so the last two corners set
-them apart. The first of them is also a corner of ``signoff/channel.toml``, where every row is
-judged in CI, because it leaves ``x`` the least room. The corners are in
-``signoff/crossings/crossings.toml``, which includes the locked limits and
-lists the same cells and benches as ``signoff/channel.toml``. It sits below ``signoff/`` so
-that ``make test`` does not run it.
+Poly resistors and MIM capacitors come from separate process steps, so the last six corners set
+them apart. ss_hot_res_high_caps_low is also a corner of ``signoff/channel.toml``, because it
+leaves ``x`` the least room, and so is ss_hot_caps_low, the crossing with the least ENC margin.
+Every row is judged at both in CI. The corners are in ``signoff/crossings/crossings.toml``,
+which includes the locked limits and lists the same cells and benches as
+``signoff/channel.toml`` with the project's own rows other_sign, other_sign_leakage and
+fast_reset_slope. It sits below ``signoff/`` so that ``make test`` does not run it.
 
 Running
 -------
@@ -77,26 +102,31 @@ From the project's root::
 
     make crossings
 
-This runs the function, linearity, leakage, stability, startup and noise benches at each
-crossing corner, two at a time, each as
+This runs the startup, linearity, fast_reset, leakage, other_sign, stability, noise and
+function benches at each crossing corner, three at a time, each as
 ``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0 --out build/crossings/BENCH_CORNER``.
 It then writes every printed figure and every row's verdict into
-``build/crossings/summary.txt`` and fails if a run left a figure of the table below missing.
-A missed row does not fail the target, because the table records it. The table is made from
+``build/crossings/summary.txt`` and fails if a run left a figure of the tables below missing.
+A missed row does not fail the target, because the table records it. The tables are made from
 the summary by::
 
     .venv/bin/python bench/crossings.py table build/crossings/summary.txt
+    .venv/bin/python bench/crossings.py shares build/crossings/summary.txt
 
-The run recorded here took 7 minutes 16 seconds on this machine.
+The run recorded here took 15 minutes 44 seconds on this machine, while a ``signoff run`` of
+the channel shared its cores.
 
 Results
 -------
 
 The figures are from the drawn core, extracted with its capacitance, and the schematics of the
 other blocks (transistor netlists with junction areas and the estimated wire loads between
-blocks), by ``make crossings`` at commit afa7eab. Each figure that a row of the specification
-judges is marked met or missed against that row's limit. The lowest point of ``x`` at full
-scale has no row and shows the OTA's headroom.
+blocks), by ``make crossings`` at commit 727e987. The summary notes uncommitted changes; they
+were edits to the table commands of ``bench/crossings.py`` made during the run, which no
+simulation reads. Each figure that a row of the specification or of the project judges is
+marked met or missed against that row's limit. The lowest point of ``x`` at full scale has no
+row and shows the OTA's headroom. Every deck started from the channel's whole rest point
+(``bench/nodeset.spice``, and ``bench/nodeset_leaves.spice`` for the stability deck).
 
 .. list-table::
    :header-rows: 1
@@ -112,120 +142,335 @@ scale has no row and shows the OTA's headroom.
      - ENC (e- rms)
      - Phase margin (deg)
      - Settling (ms)
+     - Other sign (%)
+     - Other sign at -0.5 nA (%)
+     - Time over threshold INL (%)
+     - Time over threshold slope (us/pC)
    * - ss_cold_caps_low
-     - 280.6 met
-     - 0.929 met
-     - 0.142 met
-     - 0.0100 met
-     - 60.2 met
-     - 0.075 met
-     - 1.021
-     - 406.2 met
-     - 69.3 met
-     - 12.47 met
-   * - ss_hot_caps_low
-     - 273.2 met
-     - 0.905 met
-     - 0.128 met
-     - 0.0147 met
-     - 70.2 met
-     - 0.075 met
-     - 1.021
-     - 446.3 met
-     - 70.0 met
-     - 12.20 met
-   * - ff_hot_3v0_caps_low
-     - 272.5 met
-     - 0.902 met
-     - 0.114 met
-     - 0.0134 met
-     - 68.0 met
-     - 0.061 met
-     - 1.022
-     - 445.5 met
+     - 275.3 met
+     - 0.915 met
+     - 0.106 met
+     - 0.0114 met
+     - 67.0 met
+     - 0.062 met
+     - 1.027
+     - 406.3 met
      - 69.8 met
-     - 12.53 met
+     - 14.90 met
+     - 0.61 met
+     - 0.61 met
+     - 0.005 met
+     - 10.59 met
+   * - ss_hot_caps_low
+     - 267.3 met
+     - 0.889 met
+     - 0.118 met
+     - 0.0142 met
+     - 78.1 met
+     - 0.045 met
+     - 1.029
+     - 447.5 met
+     - 70.2 met
+     - 20.70 met
+     - 0.12 met
+     - 0.43 met
+     - 0.003 met
+     - 10.02 met
+   * - ff_hot_3v0_caps_low
+     - 267.4 met
+     - 0.889 met
+     - 0.115 met
+     - 0.0180 met
+     - 76.7 met
+     - 0.067 met
+     - 1.031
+     - 446.7 met
+     - 70.1 met
+     - 24.96 met
+     - 0.11 met
+     - 0.42 met
+     - 0.002 met
+     - 9.18 met
    * - ff_hot_3v0_caps_high
-     - 233.7 met
-     - 0.774 met
-     - 0.096 met
-     - 0.0133 met
-     - 64.4 met
-     - 0.028 met
-     - 1.303
-     - 395.0 met
-     - 71.0 met
-     - 12.76 met
+     - 228.2 met
+     - 0.760 met
+     - 0.042 met
+     - 0.0219 met
+     - 74.2 met
+     - 0.033 met
+     - 1.306
+     - 396.1 met
+     - 71.7 met
+     - 14.13 met
+     - 0.07 met
+     - 0.06 met
+     - 0.004 met
+     - 9.18 met
    * - ff_cold_caps_high
-     - 237.1 met
-     - 0.786 met
-     - 0.068 met
-     - 0.0102 met
-     - 53.1 met
-     - 0.096 met
-     - 1.775
+     - 231.6 met
+     - 0.773 met
+     - 0.028 met
+     - 0.0347 met
+     - 61.7 met
+     - 0.066 met
+     - 1.777
      - 361.3 met
-     - 69.9 met
-     - 16.18 met
+     - 71.0 met
+     - 16.39 met
+     - 0.30 met
+     - 0.37 met
+     - 0.007 met
+     - 8.99 met
    * - ss_hot_res_high_caps_low
-     - 286.6 met
-     - 0.947 met
-     - 0.184 met
-     - 0.0143 met
-     - 68.8 met
-     - 0.121 met
-     - 1.021
-     - 395.1 met
-     - 69.5 met
-     - 12.15 met
+     - 278.8 met
+     - 0.928 met
+     - 0.127 met
+     - 0.0226 met
+     - 78.7 met
+     - 0.130 met
+     - 1.027
+     - 396.9 met
+     - 69.7 met
+     - 17.57 met
+     - 0.17 met
+     - 0.65 met
+     - 0.009 met
+     - 10.03 met
    * - ff_hot_3v0_res_high_caps_low
-     - 285.6 met
-     - 0.945 met
-     - 0.158 met
-     - 0.0125 met
-     - 66.8 met
-     - 0.103 met
-     - 1.023
-     - 395.1 met
-     - 69.4 met
-     - 12.48 met
+     - 278.8 met
+     - 0.928 met
+     - 0.131 met
+     - 0.0273 met
+     - 76.7 met
+     - 0.085 met
+     - 1.028
+     - 396.8 met
+     - 69.7 met
+     - 20.71 met
+     - 0.20 met
+     - 0.61 met
+     - 0.008 met
+     - 9.19 met
+   * - ss_hot_res_low_caps_high
+     - 220.5 met
+     - 0.734 met
+     - 0.066 met
+     - 0.0141 met
+     - 75.6 met
+     - 0.061 met
+     - 1.306
+     - 446.2 met
+     - 72.3 met
+     - 12.50 met
+     - 0.32 met
+     - 0.21 met
+     - 0.001 met
+     - 10.02 met
+   * - ff_hot_res_low_caps_high
+     - 219.7 met
+     - 0.733 met
+     - 0.029 met
+     - 0.0463 met
+     - 71.8 met
+     - 0.025 met
+     - 1.777
+     - 444.7 met
+     - 72.1 met
+     - 23.49 met
+     - 0.17 met
+     - 0.26 met
+     - 0.001 met
+     - 8.74 met
+   * - ss_cold_res_high_caps_low
+     - 284.6 met
+     - 0.946 met
+     - 0.133 met
+     - 0.0113 met
+     - 68.2 met
+     - 0.020 met
+     - 1.025
+     - 361.0 met
+     - 69.3 met
+     - 13.01 met
+     - 0.45 met
+     - 0.40 met
+     - 0.015 met
+     - 10.60 met
+   * - ff_cold_res_high_caps_low
+     - 284.1 met
+     - 0.949 met
+     - 0.031 met
+     - 0.0393 met
+     - 63.9 met
+     - 0.079 met
+     - 1.497
+     - 361.7 met
+     - 68.9 met
+     - 18.81 met
+     - 0.18 met
+     - 0.43 met
+     - 0.051 met
+     - 9.00 met
 
-Every row holds at every crossing. The INL is largest at 3.0 V with the capacitors low, where
-``x`` swings furthest and the OTA slews on the largest pulses (0.184% FS at
-ss_hot_res_high_caps_low). The charge gain spans 0.774 to 0.947 V/pC. The ENC is largest at the
-hot corners with the resistors low, 446.3 e- at ss_hot_caps_low, and with the core's units at
-full shot noise the noise bench's estimate (``enc_full_shot_e``) reaches 471.7 e- at
-ff_hot_3v0_caps_low.
+Every row holds at every crossing, stability included. The power row, which the specification
+states at tt alone and ``signoff sim`` judges at every corner it is given, reads 1.425 mW at
+the crossings at 3.6 V and 0 C and 1.470 mW at ff_hot_res_low_caps_high, against 1.3.
 
-``signoff sim`` judges every row at the corner it is given, the rows stated at the typical
-corner alone included. The power row therefore reads 1.403 mW at ff_cold_caps_high (3.6 V)
-against 1.3 mW, which the specification asks for at the typical corner only.
+The ENC is largest at 70 C with the resistors low, where R0 is lowest and hottest: 447.5 e- at
+ss_hot_caps_low, 446.7 e- at ff_hot_3v0_caps_low and 446.2 e- at ss_hot_res_low_caps_high. The
+shares of the noise bench, in e- rms, with ``enc_full_shot_e`` in the last column (every pair,
+tail and source unit of the core at its full shot noise):
 
-An earlier run on the first cut's circuit, with the same benches on the schematic, missed the
-INL by far at 3.0 V with the capacitors low (1.63% FS at ss, 0 C), and a run on the first
-version of the supply-shared ``ref`` missed it with the resistors high and the capacitors low
-(0.448% FS at ss, 70 C). The design failure notes give the cause and the fix of each.
+.. list-table::
+   :header-rows: 1
 
-Run with the fast reset and the 41 uA load branch
--------------------------------------------------
+   * - Corner
+     - R0
+     - Core
+     - Input device and folding sink
+     - Rest of the OTA
+     - Follower
+     - vload buffer
+     - Bias lines
+     - Fast reset
+     - enc
+     - Full shot noise
+   * - ss_cold_caps_low
+     - 358.0
+     - 157.7
+     - 73.4
+     - 45.7
+     - 53.6
+     - 39.3
+     - 12.3
+     - 0.0
+     - 406.3
+     - 437.3
+   * - ss_hot_caps_low
+     - 395.0
+     - 167.1
+     - 86.6
+     - 60.2
+     - 60.5
+     - 38.0
+     - 9.9
+     - 0.0
+     - 447.5
+     - 472.3
+   * - ff_hot_3v0_caps_low
+     - 392.0
+     - 171.9
+     - 88.2
+     - 60.2
+     - 59.9
+     - 35.6
+     - 7.7
+     - 0.0
+     - 446.7
+     - 472.9
+   * - ff_hot_3v0_caps_high
+     - 337.2
+     - 171.8
+     - 88.0
+     - 51.9
+     - 49.0
+     - 28.1
+     - 5.6
+     - 0.0
+     - 396.1
+     - 425.4
+   * - ff_cold_caps_high
+     - 305.8
+     - 165.9
+     - 74.4
+     - 38.8
+     - 42.0
+     - 25.0
+     - 6.9
+     - 0.0
+     - 361.3
+     - 399.1
+   * - ss_hot_res_high_caps_low
+     - 340.9
+     - 167.0
+     - 85.9
+     - 52.3
+     - 47.9
+     - 30.8
+     - 8.4
+     - 0.0
+     - 396.9
+     - 424.6
+   * - ff_hot_3v0_res_high_caps_low
+     - 338.2
+     - 171.9
+     - 87.4
+     - 52.3
+     - 47.5
+     - 28.9
+     - 6.6
+     - 0.0
+     - 396.8
+     - 426.0
+   * - ss_hot_res_low_caps_high
+     - 393.5
+     - 167.0
+     - 87.3
+     - 59.4
+     - 61.6
+     - 36.3
+     - 8.4
+     - 0.0
+     - 446.2
+     - 471.1
+   * - ff_hot_res_low_caps_high
+     - 390.0
+     - 174.0
+     - 87.8
+     - 56.4
+     - 59.0
+     - 31.9
+     - 6.5
+     - 0.0
+     - 444.7
+     - 471.5
+   * - ss_cold_res_high_caps_low
+     - 309.2
+     - 157.7
+     - 73.0
+     - 40.9
+     - 42.3
+     - 31.1
+     - 10.3
+     - 0.0
+     - 361.0
+     - 395.6
+   * - ff_cold_res_high_caps_low
+     - 306.4
+     - 165.9
+     - 73.8
+     - 39.0
+     - 40.8
+     - 26.9
+     - 8.2
+     - 0.0
+     - 361.7
+     - 399.4
 
-The table above is from the circuits of afa7eab. ``make crossings`` was run again at commit
-48824b5, whose circuits add the OTA's 41 uA load branch and the fast reset, with the core
-extracted as before. The table could not be made from that summary, because four stability
-runs gave no figure. The figures, from ``build/crossings/summary.txt`` of that run:
+R0 and the core, which the specification's R0, n and sink currents fix, come to 429.0 e- at
+ss_hot_caps_low. The charge gain spans 0.733 V/pC (ff_hot_res_low_caps_high, 1.5% above its
+bound) to 0.949 V/pC (ff_cold_res_high_caps_low, 2.9% below its bound): over every pairing of
+resistors and capacitors its spread is 1.294, against the window's 1.353 (design review,
+finding N1). INL is at most 0.133% FS (ss_cold_res_high_caps_low), and ``x`` falls no lower
+than 1.025 V at full scale.
 
-- INL is at most 0.141% FS (ff_hot_3v0_res_high_caps_low), the charge gain spans 0.760 to
-  0.926 V/pC, the leakage gain shift is at most 0.094%, and start-up takes at most 24.9 ms.
-  ``x`` falls no lower than 1.027 V at full scale.
-- The enc row is missed at two crossings: 451.2 e- at ss_hot_caps_low and 450.2 e- at
-  ff_hot_3v0_caps_low, against 450. It reads 363.4 to 409.7 e- at the other five. The 41 uA
-  load branch raised the ENC at the hot corners with the resistors low by about 4 to 5 e-.
-- The stability bench's operating point fell back to a transient one at ss_hot_caps_low,
-  ff_hot_3v0_caps_low, ff_hot_3v0_caps_high and ff_hot_3v0_res_high_caps_low, so stability is
-  not shown there. The stability deck wires the blocks itself and does not use the benches'
-  whole rest-point nodesets. It reads 69.3 to 69.9 deg at the other three crossings.
-- The power row, which the specification states at tt alone, reads 1.417 mW at
-  ff_cold_caps_high (3.6 V).
+Earlier runs
+------------
 
-Both misses stand in ``signoff/pending`` until they are mended.
-
+A run on the first cut's circuit missed the INL by far at 3.0 V with the capacitors low
+(1.63% FS at ss, 0 C), and a run on the first version of the supply-shared ``ref`` missed it
+with the resistors high and the capacitors low (0.448% FS at ss, 70 C). The design failure
+notes give the cause and the fix of each. The run at commit 48824b5, with the OTA's 41 uA
+load branch and the fast reset, missed the enc row at ss_hot_caps_low (451.2 e-) and
+ff_hot_3v0_caps_low (450.2 e-), and the stability deck's operating point fell back to a
+transient one at four crossings, because that deck then started from a few nodesets only.

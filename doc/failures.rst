@@ -512,3 +512,87 @@ converged in all ten samples (INL 0.108 to 0.172% FS) and the linearity and leak
 at tt in all ten (``signoff sim`` on a scratch copy, extracted core). The nodeset file names
 the circuits' nodes, so ``make nodeset`` must follow a change to a circuit; a node that is gone
 voids every bench.
+
+ENC at the crossings
+--------------------
+
+The enc row missed inside the specification's ranges at commit 6db7eb4: 451.2 e- at
+ss_hot_caps_low (ss, 3.0 V, 70 C, resistors and capacitors low), 450.2 e- at
+ff_hot_3v0_caps_low, and 449.4 e- at ff_hot. R0 and the core give 429.0 e- at ss_hot_caps_low,
+which the specification's R0, n and sink currents fix. The rest was the input device and
+folding sink 86.6 e-, the rest of the OTA 62.1 e-, the follower 79.9 e-, the vload buffer
+41.5 e- and the bias lines 10.4 e-. We aimed at 445 e- at every corner and crossing, which
+leaves about 118 e- for those shares. The runs below are ``signoff sim`` of the noise bench on
+copies of the project with the change named, extracted core, at ss_hot_caps_low unless stated.
+
+Attempt 1: the follower twice as wide (1600/2.5 um), its drain and deep n-well still on vdd.
+It read 448.9 e-, with the follower at 65.3 e- and 447.1 e- at ff_hot. At 1600/5 um it read
+448.9 e- again, with less flicker but a lower g_m, which doubled the follower's white share and
+its sink's share through 1/g_m. Not kept, because its p-well, twice as large, would load out
+(review finding K2) and its overlap node0 (K5).
+
+Attempt 2: the OTA's load branch back at 12 uA, with the input device taking the 29 uA saved
+(226 uA). The rest of the OTA fell to 47.8 e- (folding cascode 60/1 um) and 43.3 e-
+(120/2 um), the input device and folding sink to 83.6 e-, and the ENC to 445.6 e-. But charges
+of the other sign read 11.8 to 12.3% from +0.15 pC at tt and 8.5% at ff_cold (other_sign
+bench), with x overshooting 11.5 to 13%. An ideal stand-in for a class-AB load, a scratch
+behavioural source that added sink current at the fold node and pushed x up, each 20 times
+the folding cascode's shortfall below 8 uA, still left 1.97% at tt. The smallest charge was
+the problem: 0.03 pC of the other sign read 2.0 to 2.8% high, because at 12 uA even that charge
+swings the folding cascode's current by more than half. No load current keyed to the cascode
+can mend that without noise of its own at rest, so the load stays at 41 uA (review findings
+K1 and K4).
+
+Attempt 3, the design as it stands: the follower at 1800/2.5 um with its drain held 0.2 to
+0.4 V above out by a native device on node0 and its deep n-well on that drain, a 65 fF MIM on
+node0 for the charge gain, the vload buffer's sense device at 2000/2 um with 10 pF of
+compensation, and the load cascode's gate line at 4 uA. ``signoff run signoff/channel.toml``
+at commit 727e987 reads 447.5 e- at ss_hot_caps_low, 445.8 e- at ff_hot and 394.8 e- at tt, and
+``make crossings`` at most 447.5 e-. At ss_hot_caps_low the follower gives 60.5 e-, the vload
+buffer 38.0 e-, the rest of the OTA 60.2 e-. The row is met with 2.5 e- to spare, 0.56% of the
+limit, so the aim of 445 e- is missed.
+
+Tried within attempt 3 and not kept:
+
+- 40 pF instead of 10 pF on the load cascode's gate took the rest of the OTA from 62.1 to
+  59.9 e-, but it holds x's step, coupled through the cascode's overlap, for microseconds, and
+  the tail at full scale rose from 0.020 to 0.042% FS at ss_hot_res_high_caps_low.
+- A folding cascode of 240/1 um took the rest of the OTA to 57.3 e-, but the extra capacitance
+  on x raised R0's input-referred share by 0.7 e-, and the ENC stayed at 450.9 e-. At 360/1 um
+  other_sign read 0.99% and other_sign_leakage 1.10% at ff_cold.
+- The input device at 2000, 4000 and 5000 um wide read 447.6, 448.8 and 450.1 e-, against
+  447.8 e- at 3000 um: a narrower device lowers the input capacitance as much as it loses g_m.
+- The follower at 3200/2.5 um read 56.5 e- for its share, but with 0.26 pF more on node0 the
+  charge gain fell to 0.7357 V/pC at ss_hot. At 6400/2.5 um its share rose to 62.5 e-.
+- The vload buffer's sense device at 4000/2 um read 36.1 e-, but its loop's margin fell to
+  60.3 deg at ff_cold.
+
+Each remaining share now sits near its floor at the power it has. The follower's g_m levels off
+near 1.6 mS at its 100 uA, the vload buffer's white noise is its sense device's channel noise
+at 27 uA, and the input device and folding sink carry 197 and 237 uA. Power at tt reads
+1.2835 mW, against the 1.287 mW that we keep as 1% of margin on the 1.3 mW row. The best
+figure, 447.5 e-, stands.
+
+The bootstrapped follower raised the tail
+-----------------------------------------
+
+With the follower's drain on the native device the tail at full scale rose from 0.020 to
+0.052% FS at ff_hot, and it grows about as the square of the charge (0.017% at 0.375 pC). node0
+itself departs from an exponential as much as out does, so the follower's own gain (0.9987 to
+0.9993 over the swing) is not the cause. The drain follows node0 at only 0.87 and sits just
+0.19 to 0.30 V above out at rest, so as node0 falls part of the follower's gate charge moves
+toward its drain, a capacitance on node0 that changes over the swing. A native device of
+200 and 400 um read 0.034 and 0.019% FS, but INL at ff_hot rose from 0.053 to 0.071 and
+0.081% FS, and the charge gain fell 0.8% (``signoff sim signoff/channel.toml linearity
+--corner ff_hot`` on copies). The 100 um device stays, and the tail row holds with half its
+limit to spare.
+
+The model's output capacitance went negative
+--------------------------------------------
+
+With the larger follower the model bench failed at every corner: the fitted c_out came out
+at -1.31 pF, outside the module's range. c_out was out's capacitance with node0 held less the
+gate-source capacitance seen from node0 (10.7 pF). The kit's charge model is not reciprocal,
+and from out the gate-source capacitance reads about 1.3 pF less. The follower's block deck
+now moves a copy's node0 and out together and takes c_out from out's current alone, 1.63 pF
+at tt. model_agreement then reads 0.25 to 1.54% over the corners.

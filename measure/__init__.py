@@ -7,6 +7,7 @@ from .linearity import LineFit, charge_gain
 from .enc import enc_electrons, enc_shares, enc_sweep, full_shot_enc, least_enc, shaper_weight, shot_noise_ratio
 from .loop import phase_margin, tian_loop_gain
 from .startup import settle_time
+from .slew import probe_capacitance, steepest_fall, tracking_capacitance
 from .signed import gain_mismatch_pct, signed_height, step_overshoot
 from .recovery import joined, largest_departure, recovery_time
 from .summary import gain_shift_pct, scaled_ratio_error_pct, worst

@@ -163,7 +163,8 @@ def ota_parameters(simulator, rest, temp_c):
 
 
 def follower_parameters(simulator, rest):
-    raws = ["follower_sweep.raw", "follower_input.raw", "follower_input_held.raw", "follower_output.raw"]
+    raws = ["follower_sweep.raw", "follower_input.raw", "follower_input_held.raw", "follower_output.raw",
+            "follower_common.raw"]
     plots = simulator.run("follower", "follower", rest, raws)
     name = "follower"
     node0 = _real(plots, "follower_sweep.raw", "v(node0)", name)
@@ -177,6 +178,8 @@ def follower_parameters(simulator, rest):
     c_gate_source = held - c_node0
     impedance = _value(plots, "follower_output.raw", "v(out)", name)[0]
     admittance = 1 / impedance
+    # out's current with node0 and out moved together by 1 V
+    c_out = capacitance(frequency, _value(plots, "follower_common.raw", "i(vcommon)", name)[0], "follower output")
     limits = simulator.run("follower_sink", "follower_sink", rest, ["follower_sink.raw", "follower_source.raw"])
     # the holding source gives the sink's current out of its positive terminal, and takes in what
     # the follower device gives with 0.3 V across it
@@ -192,7 +195,7 @@ def follower_parameters(simulator, rest):
         "follower_gout": float(np.real(admittance)),
         "follower_sink": sink_current,
         "follower_source": source_current,
-        "c_out": float(np.imag(admittance)) / (2 * np.pi * float(np.real(frequency))) - c_gate_source,
+        "c_out": c_out,
         "c_gate_source": c_gate_source,
         "follower_c_node0": c_node0,
     }

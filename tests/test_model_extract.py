@@ -63,14 +63,16 @@ def test_core_refuses_a_pair_that_drives_the_wrong_way():
         core_parameters(StandIn(plots), REST, 27)
 
 
-def follower_plots(gate_source=4.4e-12, out=2.0e-12, conductance=1.7e-3):
+def follower_plots(gate_source=4.4e-12, out=2.0e-12, conductance=1.7e-3, gate_source_from_out=None):
+    from_out = gate_source if gate_source_from_out is None else gate_source_from_out
     node0 = REST["node0_rest"] + np.arange(-1.0, 0.2001, 0.01)
     d = node0 - REST["node0_rest"]
     return {
         "follower_sweep.raw": {"v(node0)": node0, "v(out)": 1.928 + 0.999 * d - 0.002 * d**2},
         "follower_input.raw": {"frequency": one(1e6), "i(vnode0)": one(-1j * W * 0.25e-12)},
         "follower_input_held.raw": {"frequency": one(1e6), "i(vnode0)": one(-1j * W * (0.25e-12 + gate_source))},
-        "follower_output.raw": {"frequency": one(1e6), "v(out)": one(1 / (conductance + 1j * W * (gate_source + out)))},
+        "follower_output.raw": {"frequency": one(1e6), "v(out)": one(1 / (conductance + 1j * W * (from_out + out)))},
+        "follower_common.raw": {"frequency": one(1e6), "i(vcommon)": one(1j * W * out)},
         "follower_sink.raw": {"i(vout)": one(-104e-6)},
         "follower_source.raw": {"i(vout)": one(1.8e-3)},
     }
@@ -87,6 +89,20 @@ def test_follower_figures_known_answer():
     assert figures["follower_c_node0"] == pytest.approx(0.25e-12, rel=1e-6)
     assert figures["follower_sink"] == pytest.approx(104e-6)
     assert figures["follower_source"] == pytest.approx(1.8e-3)
+
+
+def test_follower_output_capacitance_from_the_common_drive():
+    # a gate-source capacitance that out sees 1.3 pF smaller than node0 does leaves c_out alone
+    figures = follower_parameters(StandIn(follower_plots(gate_source_from_out=3.1e-12)), REST)
+    assert figures["c_out"] == pytest.approx(2.0e-12, rel=1e-6)
+    assert figures["c_gate_source"] == pytest.approx(4.4e-12, rel=1e-6)
+
+
+def test_follower_without_the_common_drive_current_fails():
+    plots = follower_plots()
+    del plots["follower_common.raw"]["i(vcommon)"]
+    with pytest.raises(MeasurementError):
+        follower_parameters(StandIn(plots), REST)
 
 
 def test_follower_refuses_a_sink_of_the_wrong_sign():

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 from measure import MeasurementError  # noqa: E402
-from nodeset import nodeset_lines, read_rest_point  # noqa: E402
+from nodeset import leaf_voltages, nodeset_lines, read_rest_point  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 
@@ -71,3 +71,18 @@ def test_rest_points_naming_different_nodes_fail():
     high["xchannel.extra"] = 1.0
     with pytest.raises(MeasurementError):
         nodeset_lines(low, high, 3.0, 3.6)
+
+
+def test_leaf_names_drop_the_channel_and_copy_the_probe_sides():
+    leaves = leaf_voltages({"in": 2.4, "xchannel.x": 2.36, "xchannel.vload": 2.5, "xchannel.xota.fold": 0.7})
+    assert leaves == {"in": 2.4, "x": 2.36, "x_drive": 2.36, "vload": 2.5, "vload_sense": 2.5, "xota.fold": 0.7}
+
+
+def test_leaf_names_without_a_probe_node_fail():
+    with pytest.raises(MeasurementError, match="vload_sense"):
+        leaf_voltages({"in": 2.4, "xchannel.x": 2.36})
+
+
+def test_leaf_names_that_collide_fail():
+    with pytest.raises(MeasurementError, match="two nodes"):
+        leaf_voltages({"in": 2.4, "xchannel.in": 2.3, "xchannel.x": 2.36, "xchannel.vload": 2.5})

@@ -13,7 +13,13 @@ from measure import MeasurementError  # noqa: E402
 NETLIST_LINE = "Not a sign-off. Schematic of ota, core, load, follower, bias; runs in build/x/spec\n"
 # one value for each figure of the crossings table, and whether its row is met
 CROSSING = {"amplitude_mv": 247.7, "gain_v_per_pc": 0.8219, "inl_pct": 0.046, "tail_pct": 0.0172, "rise_ns": 72.6,
-            "gain_shift_pct": 0.033, "x_min_v": 1.3776, "enc_e": 457.8, "phase_margin_deg": 71.7, "settle_ms": 16.5}
+            "gain_shift_pct": 0.033, "x_min_v": 1.3776, "enc_e": 457.8, "phase_margin_deg": 71.7, "settle_ms": 16.5,
+            "gain_mismatch_pct": 0.52, "gain_mismatch_leakage_pct": 0.63, "tot_inl_pct": 0.005,
+            "tot_slope_us_per_pc": 9.56}
+# the noise bench's shares, unequal so that a swapped column shows
+SHARES = {"enc_r0_e": 395.1, "enc_core_e": 167.0, "enc_input_device_e": 86.6, "enc_ota_other_e": 62.1,
+          "enc_follower_e": 79.9, "enc_vload_buffer_e": 41.5, "enc_bias_other_e": 10.3, "enc_fast_reset_e": 0.03,
+          "enc_full_shot_e": 475.8}
 MISSED = {"enc"}
 
 
@@ -21,8 +27,11 @@ def write_crossing(folder, bench, corner, skip=()):
     run = folder / f"{bench}_{corner}" / "spec" / bench / corner
     run.mkdir(parents=True)
     (run / "run.log").write_text("Circuit: x\nop_x_minus_ref_mv = -1.86\n")
-    figures = [figure for _, name, figure, _, _ in crossings.COLUMNS if name == bench and figure not in skip]
-    (run / "post.log").write_text("".join(f"{figure} = {CROSSING[figure]}\n" for figure in figures))
+    figures = {figure: CROSSING[figure] for _, name, figure, _, _ in crossings.COLUMNS if name == bench}
+    if bench == "noise":
+        figures.update(SHARES)
+    (run / "post.log").write_text("".join(f"{figure} = {value}\n" for figure, value in figures.items()
+                                          if figure not in skip))
     rows = [row for _, name, _, row, _ in crossings.COLUMNS if name == bench and row]
     (folder / f"{bench}_{corner}.log").write_text(
         f"{bench} {corner}: ...\n" + "".join(
@@ -50,6 +59,42 @@ def test_crossing_summary_and_table(tmp_path, capsys):
     assert "     - 0.822 met\n" in table and "     - 457.8 missed\n" in table
     # a figure without a row carries no verdict
     assert "     - 1.378\n" in table
+
+
+def test_crossing_shares_table(tmp_path, capsys):
+    assert crossings.summary(crossing_folder(tmp_path)) == 0
+    capsys.readouterr()
+    assert crossings.shares(Namespace(summary=tmp_path / "summary.txt", runs=False)) == 0
+    lines = capsys.readouterr().out.splitlines()
+    row = lines[lines.index("   * - ss_cold_caps_low") + 1:]
+    assert row == ["     - 395.1", "     - 167.0", "     - 86.6", "     - 62.1", "     - 79.9", "     - 41.5",
+                   "     - 10.3", "     - 0.0", "     - 457.8", "     - 475.8"]
+
+
+def test_shares_of_a_folder_of_noise_runs(tmp_path, capsys):
+    # two corners with unequal ENC, listed in the folder's order whatever their values
+    for corner, enc in (("ff_hot", 445.8), ("tt", 395.0)):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "post.log").write_text(
+            "".join(f"{figure} = {value}\n" for figure, value in SHARES.items()) + f"enc_e = {enc}\n")
+    assert crossings.shares(Namespace(summary=tmp_path, runs=True)) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines.index("   * - ff_hot") < lines.index("   * - tt")
+    assert lines[lines.index("   * - ff_hot") + 9] == "     - 445.8"
+    assert lines[lines.index("   * - tt") + 9] == "     - 395.0"
+
+
+def test_shares_of_an_empty_folder_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="no noise run"):
+        crossings.shares(Namespace(summary=tmp_path, runs=True))
+
+
+def test_crossing_noise_run_without_a_share_fails(tmp_path):
+    args = crossing_folder(tmp_path)
+    run = tmp_path / "noise_ss_cold_caps_low" / "spec" / "noise" / "ss_cold_caps_low" / "post.log"
+    run.write_text(run.read_text().replace("enc_follower_e", "enc_follower"))
+    assert crossings.summary(args) == 1
+    assert "no enc_follower_e" in (tmp_path / "summary.txt").read_text()
 
 
 def test_crossing_run_without_figures_fails(tmp_path, capsys):

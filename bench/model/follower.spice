@@ -13,6 +13,16 @@ iout 0 out dc 0 ac 0
 * shorts out at 1 MHz only when its capacitance is raised to 1 F
 chold out 0 1f
 
+* a copy whose node0 and out move together, for out's capacitance to ground alone
+* The large follower's gate-source capacitance is not reciprocal: seen from out it is about
+* 1.3 pF less than seen from node0, so out's capacitance cannot be taken as the difference of
+* the two. 1 F passes only the AC drive and lets the copy's out find its own rest point.
+xcommon node0_common out_common vdd 0 vbf follower
+vcommon_node0 node0_common 0 dc {node0_rest} ac 0
+ccommon out_common common_sense 1
+vcommon common_drive common_sense dc 0
+vcommon_drive common_drive 0 dc 0 ac 0
+
 .control
 set filetype=ascii
 
@@ -30,6 +40,14 @@ ac lin 1 1meg 1meg
 write follower_input_held.raw i(vnode0)
 alter chold capacitance=1e-15
 alter vnode0 acmag=0
+
+* out's current when out moves with node0
+alter vcommon_node0 acmag=1
+alter vcommon_drive acmag=1
+ac lin 1 1meg 1meg
+write follower_common.raw i(vcommon)
+alter vcommon_node0 acmag=0
+alter vcommon_drive acmag=0
 
 * output impedance at 1 MHz, node0 held
 alter iout acmag=1
