@@ -113,19 +113,17 @@ the summary by::
     .venv/bin/python bench/crossings.py table build/crossings/summary.txt
     .venv/bin/python bench/crossings.py shares build/crossings/summary.txt
 
-The run recorded here took 15 minutes 44 seconds on this machine, while a ``signoff run`` of
-the channel shared its cores.
+The run recorded here took 11 minutes 33 seconds on three of this machine's eight cores, while
+a CI run on two cores and a schematic run on the other three shared the machine.
 
 Results
 -------
 
 The figures are from the drawn core, extracted with its capacitance, and the schematics of the
 other blocks (transistor netlists with junction areas and the estimated wire loads between
-blocks), by ``make crossings`` at commit 727e987. The summary notes uncommitted changes; they
-were edits to the table commands of ``bench/crossings.py`` made during the run, which no
-simulation reads. Each figure that a row of the specification or of the project judges is
-marked met or missed against that row's limit. The lowest point of ``x`` at full scale has no
-row and shows the OTA's headroom. Every deck started from the channel's whole rest point
+blocks), by ``make crossings`` at commit 4c9a558. Each figure that a row of the specification
+or of the project judges is marked met or missed against that row's limit. The lowest point of
+``x`` at full scale has no row and shows the OTA's headroom. Every deck started from the channel's whole rest point
 (``bench/nodeset.spice``, and ``bench/nodeset_leaves.spice`` for the stability deck).
 
 .. list-table::

@@ -547,7 +547,7 @@ Attempt 3, the design as it stands: the follower at 1800/2.5 um with its drain h
 0.4 V above out by a native device on node0 and its deep n-well on that drain, a 65 fF MIM on
 node0 for the charge gain, the vload buffer's sense device at 2000/2 um with 10 pF of
 compensation, and the load cascode's gate line at 4 uA. ``signoff run signoff/channel.toml``
-at commit 727e987 reads 447.5 e- at ss_hot_caps_low, 445.8 e- at ff_hot and 394.8 e- at tt, and
+at commit 4c9a558 reads 447.5 e- at ss_hot_caps_low, 445.8 e- at ff_hot and 394.8 e- at tt, and
 ``make crossings`` at most 447.5 e-. At ss_hot_caps_low the follower gives 60.5 e-, the vload
 buffer 38.0 e-, the rest of the OTA 60.2 e-. The row is met with 2.5 e- to spare, 0.56% of the
 limit, so the aim of 445 e- is missed.

@@ -49,7 +49,7 @@ The core is drawn as a common centroid in Magic from the kit's device generators
 
 ## Results
 
-Every figure below is from `signoff run signoff/channel.toml` at commit 727e987. It simulates the drawn core, extracted with its capacitance by Magic, and the other blocks as transistor netlists with junction areas and the estimated wire loads between blocks. The worst figure is taken over the seven sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and two crossings of the specification's ranges at 3.0 V and 70 C, ss_hot_res_high_caps_low (res high, cap low), where `x` has the least room, and ss_hot_caps_low (ss, res and cap low), where the ENC has the least margin.
+Every figure below is from `signoff run signoff/channel.toml` at commit 4c9a558. It simulates the drawn core, extracted with its capacitance by Magic, and the other blocks as transistor netlists with junction areas and the estimated wire loads between blocks. The worst figure is taken over the seven sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and two crossings of the specification's ranges at 3.0 V and 70 C, ss_hot_res_high_caps_low (res high, cap low), where `x` has the least room, and ss_hot_caps_low (ss, res and cap low), where the ENC has the least margin.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Every figure below is from `signoff run signoff/channel.toml` at commit 727e987.
 | tot_flow_hold_slack, the same | at least 0 ns | 0.159 ns | no corners | logic, no schematic | tot_flow |
 | model_agreement, the model's gain against the transistors' | at most 3% | 0.71% | 1.54% (ff_hot) | not run | model |
 
-The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup other_sign fast_reset --schematic --samples 0` at commit 2c58a0c, whose circuits are those of 727e987, worst over the same corners. The schematic misses the inl and other_sign_leakage rows at ss_hot_res_high_caps_low, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF; with C_F small, `x` swings further in both directions. The rows are judged on the extracted core.
+The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup other_sign fast_reset --schematic --samples 0` at commit 4c9a558, worst over the same corners. The schematic misses the inl and other_sign_leakage rows at ss_hot_res_high_caps_low, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF; with C_F small, `x` swings further in both directions. The rows are judged on the extracted core.
 
 Every row is met at every corner, the faults check catches the five planted faults of the channel (and the core's configuration its layout fault), and both runs end in SIGNOFF PASS. The stretch rows are printed and gate nothing: enc_stretch misses its 300 e- at every corner, inl_model_stretch reads 0.15% FS at tt against 0.05%, and fast_reset_stretch reads at most 0.034% against 0.1%. The rows other_sign, other_sign_leakage, inl_mismatch_crossing, leakage_gain_shift_mismatch and fast_reset_slope are the project's own.
 
@@ -97,7 +97,7 @@ The noise bench's shares in e- rms at the sign-off corners, from the same run, w
 | ss_hot_res_high_caps_low | 340.9 | 167.0 | 85.9 | 52.3 | 47.9 | 30.8 | 8.4 | 0.0 | 396.9 | 424.6 |
 | tt | 342.0 | 164.8 | 78.7 | 46.0 | 49.0 | 30.4 | 8.3 | 0.0 | 394.8 | 427.2 |
 
-The same at the eleven crossings of `make crossings` at commit 727e987 (`doc/crossings.rst`):
+The same at the eleven crossings of `make crossings` at commit 4c9a558 (`doc/crossings.rst`):
 
 | Corner | R0 | Core | Input device and folding sink | Rest of the OTA | Follower | vload buffer | Bias lines | Fast reset | enc | Full shot noise |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The decay constant at `out`, which the pole-zero setting downstream must follow,
 
 The plot comes from a linearity run at tt on the extracted core, before the 41 uA load branch. `make curves` draws it again from a fresh run, with the input noise spectrum, the ENC against shaping time and the overload recovery beside it in `doc/`.
 
-The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`. Its run at commit 727e987 meets every row at all eleven crossings, stability included, but the power row, which the specification states at tt alone (1.425 to 1.470 mW at 3.6 V). The charge gain spans 0.733 to 0.949 V/pC there, 1.5% and 2.9% inside its bounds, because the crossings pair low resistors with high capacitors and the other way round (design review, finding N1). `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`; that record predates the 41 uA load branch, the fast reset and the bootstrapped follower. The channel keeps its gain for charges of the other sign up to 0.15 pC, a quarter of full scale. Twice that, 0.3 pC, takes `x` to 2.91 V at ss_hot_res_high_caps_low and reads 12.8% low (a scratch run at the review of the 41 uA load branch, see `doc/design_review.rst`).
+The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`. Its run at commit 4c9a558 meets every row at all eleven crossings, stability included, but the power row, which the specification states at tt alone (1.425 to 1.470 mW at 3.6 V). The charge gain spans 0.733 to 0.949 V/pC there, 1.5% and 2.9% inside its bounds, because the crossings pair low resistors with high capacitors and the other way round (design review, finding N1). `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`; that record predates the 41 uA load branch, the fast reset and the bootstrapped follower. The channel keeps its gain for charges of the other sign up to 0.15 pC, a quarter of full scale. Twice that, 0.3 pC, takes `x` to 2.91 V at ss_hot_res_high_caps_low and reads 12.8% low (a scratch run at the review of the 41 uA load branch, see `doc/design_review.rst`).
 
 Every bench starts its operating points from `bench/nodeset.spice`, the channel's whole rest point, and the stability deck, which wires the blocks itself, from the same rest point renamed in `bench/nodeset_leaves.spice`. `make nodeset` writes both again from two runs at tt. It must be run after any change to a circuit. With the fast reset's latch and sink in the loop, operating points started from a few nodes fell back to transient ones under mismatch (`doc/failures.rst`).
 
@@ -186,8 +186,8 @@ Wall times on this machine:
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
 | one linearity run at tt (`signoff sim signoff/channel.toml linearity --corner tt --samples 0`) | 60 s | 60 s |
-| the whole CI (`.ci/run` in a clean clone with an empty HOME), at commit 1b416d6, seven corners | 16.9 min | 35.7 min |
-| `make crossings`, eleven corners and eight benches, three runs at a time, at commit 727e987, beside a `signoff run` of the channel | 15.7 min | not run |
+| the whole CI (`.ci/run` in a clean clone with an empty HOME), at commit 4c9a558, seven corners; the two-core run shared the machine with runs on the other six cores | 16.6 min | 39.8 min |
+| `make crossings`, eleven corners and eight benches, three runs at a time, at commit 4c9a558, on three cores beside a CI run and a schematic run | 11.6 min | not run |
 | `make mismatch MISMATCH_JOBS=6`, 100 samples, before the fast reset | 24.7 min | not run |
 | one 6.0 pC fast reset at tt, 100 us with 50 ns steps, 2177 time points (the deck cut to one charge) | 8.5 s | not run |
 | the fast_reset bench at tt, five charges with 20 ns steps (`signoff sim signoff/channel.toml fast_reset --corner tt`, on one core) | 36 s | 36 s |
