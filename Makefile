@@ -20,8 +20,9 @@ PILEUP_PAIR_RUN := $(SIGNOFF) sim signoff/records/records.toml pileup_pair --cor
 	--out build/records/pileup_pair
 PILEUP_RUN := $(PYTHON) bench/pileup.py --model build/records/model_tt --transistor build/records/pileup_pair \
 	--out build/records/pileup
+SUPPLIES_BENCHES := supplies_fall supplies_missing supplies_startup supplies_step
 
-.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload curves pileup layout layout_png logic nodeset clean
+.PHONY: all venv main model test pytest signoff pending crossings mismatch sweep budget datasheet overload supplies curves pileup layout layout_png logic nodeset input_drop clean
 
 all: main
 
@@ -86,6 +87,12 @@ overload: venv layout
 	rm -rf build/records/overload
 	$(OVERLOAD_RUN)
 
+# supplies out of order at tt, outside CI: vdd falling under vdd_input, each of them missing, a start-up
+# behind a 5 ms filter of vdd_input and a 50 mV step of vdd behind a 0.5 ms one; two runs at a time
+supplies: venv layout
+	rm -rf build/records/supplies
+	$(SIGNOFF) sim signoff/records/records.toml $(SUPPLIES_BENCHES) --corner tt --samples 0 -j 2 --out build/records/supplies
+
 # the datasheet's transistor curves at tt, from fresh linearity and noise runs and the last make overload;
 # the PNGs are committed
 curves: venv layout
@@ -127,6 +134,14 @@ datasheet: sweep
 	$(PYTHON) doc/datasheet_table.py build/signoff/channel/spec/values.csv build/datasheet/schematic/spec/values.csv \
 		--sweep build/sweep --output doc/datasheet_rows.rst --corners-output doc/datasheet_corners.rst
 
+# every bench at tt and ss_cold with vdd_input 0.1 V below vdd, the drop of a filter that several
+# channels share, outside CI
+INPUT_DROP_BENCHES := function linearity other_sign leakage noise stability startup fast_reset supply
+input_drop: venv layout
+	rm -rf build/records/input_drop
+	$(SIGNOFF) sim signoff/channel.toml $(INPUT_DROP_BENCHES) --corner tt,ss_cold --at vdd_input_drop=0.1 \
+		--samples 0 -j 3 --out build/records/input_drop
+
 # pile-up records on the model at tt, with their transistor calibration, outside CI; the PNGs are committed
 pileup: venv layout model
 	rm -rf build/records/model_tt build/records/pileup_pair build/records/pileup
@@ -155,10 +170,13 @@ logic: venv
 	$(SIGNOFF) sim signoff/channel.toml tot_flow --corner tt --out build/logic/tot_flow
 
 # the benches' nodesets, bench/nodeset.spice and bench/nodeset_leaves.spice, from the channel's rest
-# point at 3.0 and 3.6 V at tt; run again after a change to a circuit, since a node that no longer
-# exists voids every bench
+# point at 3.0 and 3.6 V at tt and with vdd_input 0.1 V low at 3.3 V; run again after a change to a
+# circuit, since a node that no longer exists voids every bench
 nodeset: venv layout
-	rm -rf build/nodeset
+	rm -rf build/nodeset build/nodeset_dropped
 	$(SIGNOFF) sim signoff/records/records.toml rest_point --corner tt --at vdd=3.0,3.6 --samples 0 --out build/nodeset
+	$(SIGNOFF) sim signoff/records/records.toml rest_point --corner tt --at vdd_input_drop=0.1 --samples 0 \
+		--out build/nodeset_dropped
 	$(PYTHON) bench/nodeset.py build/nodeset/spec/rest_point/tt_vdd_3.0/rest_point.txt \
-		build/nodeset/spec/rest_point/tt_vdd_3.6/rest_point.txt --supplies 3.0 3.6
+		build/nodeset/spec/rest_point/tt_vdd_3.6/rest_point.txt --supplies 3.0 3.6 \
+		--dropped build/nodeset_dropped/spec/rest_point/tt_vdd_input_drop_0.1/rest_point.txt 3.3 0.1

@@ -62,6 +62,18 @@ def fail_on_bad_run(folder, offsets=None, limit=OFFSET_LIMIT_MV):
     return figures
 
 
+def environment_supply(variable):
+    """A supply voltage that signoff gives the post script in the environment."""
+    value = os.environ.get(variable)
+    try:
+        supply = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{variable} is {value!r}, not a supply") from None
+    if not supply > 0:
+        raise MeasurementError(f"{variable} is {supply}, not a supply")
+    return supply
+
+
 def load_transient(path):
     plots = read_raw(path)
     wave = plots[-1]
@@ -71,14 +83,18 @@ def load_transient(path):
 
 
 def supply_power(wave, start, window=1e-6):
-    """vdd times the supply current averaged over the window before start."""
+    """Power from vdd and from vdd_input, each voltage times its current averaged over the window before start."""
     time = wave["time"]
     grid = np.linspace(start - window, start, 201)
-    current = -np.mean(np.interp(grid, time, wave["i(vdd)"]))
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(supply):
         raise MeasurementError("SIGNOFF_VDD is not set")
-    return supply * current
+    for name in ("i(vdd)", "i(vdd_input)", "v(vdd_input)"):
+        if name not in wave:
+            raise MeasurementError(f"no {name} in the run")
+    main = -supply * np.mean(np.interp(grid, time, wave["i(vdd)"]))
+    input_supply = -np.mean(np.interp(grid, time, wave["v(vdd_input)"] * wave["i(vdd_input)"]))
+    return float(main), float(input_supply)
 
 
 def check_trigger(waves):

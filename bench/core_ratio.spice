@@ -4,8 +4,9 @@ core_ratio: scaled-to-reset current ratio of the core over the swing of x
 
 * supply, reference and the channel's own bias block
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd}
 xreference vdd ibias reference
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
+xbias ibias vdd vdd_input 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
 + reset_sink steer_on comparator_p comparator_n startup bias
 xcore in x ref node0 vdd 0 nsink ncasc psrc pcasc drain_cascode core
 

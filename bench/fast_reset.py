@@ -1,10 +1,9 @@
 """Post script of the fast_reset bench: time over threshold against overload charge, and the levels behind it."""
 
-import os
 
 import numpy as np
 
-from common import fail_on_bad_run, load_transient, report, run_folder
+from common import environment_supply, fail_on_bad_run, load_transient, report, run_folder
 from measure import MeasurementError, set_window, tot_line
 
 START = 2e-6
@@ -19,14 +18,7 @@ def picocoulomb(text):
 
 
 def logic_supply():
-    value = os.environ.get("SIGNOFF_VDD_LOGIC")
-    try:
-        supply = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"SIGNOFF_VDD_LOGIC is {value!r}, not a supply") from None
-    if not supply > 0:
-        raise MeasurementError(f"SIGNOFF_VDD_LOGIC is {supply}, not a supply")
-    return supply
+    return environment_supply("SIGNOFF_VDD_LOGIC")
 
 
 def reset_of(wave, charge, level):

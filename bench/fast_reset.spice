@@ -4,10 +4,11 @@ fast_reset: five overload charges, each from its own operating point
 
 .param charge=1.2p
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd-vdd_input_drop}
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} start=2u
-xchannel in out ibias vdd 0 vdd_logic trigger_n channel
+xchannel in out ibias vdd vdd_input 0 vdd_logic trigger_n channel
 cadc out 0 5p
 * the counter's input
 ccounter trigger_n 0 10f

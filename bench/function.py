@@ -14,7 +14,9 @@ def main():
     report("amplitude_mv", 1e3 * pulse.amplitude)
     report("decay_us", 1e6 * pulse.decay)
     report("rise_ns", 1e9 * pulse.rise)
-    report("power_mw", 1e3 * supply_power(wave, START))
+    main, input_supply = supply_power(wave, START)
+    report("power_mw", 1e3 * (main + input_supply))
+    report("power_vdd_input_mw", 1e3 * input_supply)
     check_trigger([wave])
 
 

@@ -4,10 +4,11 @@ leakage: 0.3 and 0.6 pC without leakage and at 0.5 nA of either sign
 
 .param charge=0.3p leakage=0
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd-vdd_input_drop}
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} leakage={leakage} start=2u
-xchannel in out ibias vdd 0 vdd_logic trigger_n channel
+xchannel in out ibias vdd vdd_input 0 vdd_logic trigger_n channel
 cadc out 0 5p
 ccounter trigger_n 0 10f
 

@@ -5,11 +5,14 @@ import re
 import numpy as np
 
 from common import fail_on_bad_run, report, run_folder
-from measure import MeasurementError, enc_electrons, enc_shares, full_shot_enc, read_raw, shot_noise_ratio
+from measure import (MeasurementError, enc_electrons, enc_shares, full_shot_enc, read_raw, shot_noise_ratio,
+                     supply_enc_per_density)
 from measure.enc import ELECTRON
 
 SHAPING = 1e-6
 LEAKAGE = 0.5e-9
+# the supplies' white noise that the board may leave, 10 kHz to 1 MHz, in nV/rtHz
+SUPPLY_NOISE = {"vdd_input": 1.2, "vdd": 20.0}
 CHANNEL = "xchannel."
 CORE = "xchannel.xcore."
 
@@ -113,6 +116,17 @@ def input_noise(plot):
     return frequency, current, groups, core
 
 
+def supply_enc(folder, pin, frequency, transfer):
+    """ENC per nV/rtHz of white noise on a supply pin, from the deck's ac run and the noise run's transimpedance."""
+    path = folder / f"{pin}_gain.raw"
+    plot = read_raw(path)[-1]
+    if "frequency" not in plot or "v(out)" not in plot:
+        raise MeasurementError(f"{path}: no frequency or v(out)")
+    if not np.allclose(np.abs(plot["frequency"]), frequency, rtol=1e-9):
+        raise MeasurementError(f"{path}: not on the noise run's frequencies")
+    return supply_enc_per_density(frequency, plot["v(out)"], transfer, SHAPING, name=pin)
+
+
 def main():
     folder = run_folder()
     figures = fail_on_bad_run(folder)
@@ -128,6 +142,13 @@ def main():
     for spot in (1e3, 1e5):
         report(f"input_noise_fa_{int(spot / 1e3)}k", 1e15 * float(np.interp(spot, frequency, current)))
     report("transimpedance_kohm_10k", 1e-3 * float(np.interp(1e4, frequency, transfer)))
+    # the supplies' noise at the densities the board must keep to
+    total = enc**2
+    for pin, density in SUPPLY_NOISE.items():
+        per_density = supply_enc(folder, pin, frequency, transfer)
+        report(f"enc_per_{pin}_nv_e", per_density)
+        total += (density * per_density) ** 2
+    report("enc_supplies_e", np.sqrt(total))
 
     # the core's units at full shot noise
     ratios = unit_ratios(folder, figures, frequency)

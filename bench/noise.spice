@@ -2,12 +2,13 @@ noise: detector current to out, referred back to the input
 .include bench/fixture.spice
 .include circuit/channel.spice
 
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} ac 0
+vdd_input vdd_input 0 dc {vdd-vdd_input_drop} ac 0
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector
 isignal 0 in dc 0 ac 1
-xchannel in out ibias vdd 0 vdd_logic trigger_n channel
+xchannel in out ibias vdd vdd_input 0 vdd_logic trigger_n channel
 cadc out 0 5p
 ccounter trigger_n 0 10f
 
@@ -55,5 +56,16 @@ reset
 noise v(unit_pfet_sense) iunit_pfet dec 40 100 100meg 1
 setplot noise5
 write unit_pfet.raw onoise_spectrum
+
+* out per volt on vdd_input, then on vdd
+reset
+alter @isignal[acmag] = 0
+alter @vdd_input[acmag] = 1
+ac dec 40 100 100meg
+write vdd_input_gain.raw v(out)
+alter @vdd_input[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 40 100 100meg
+write vdd_gain.raw v(out)
 .endc
 .end

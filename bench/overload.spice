@@ -4,10 +4,11 @@ overload: 1.2, 2.4 and 4.8 pC, two to eight times full scale, each from its own 
 
 .param charge=1.2p
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd-vdd_input_drop}
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} start=2u
-xchannel in out ibias vdd 0 vdd_logic trigger_n channel
+xchannel in out ibias vdd vdd_input 0 vdd_logic trigger_n channel
 cadc out 0 5p
 ccounter trigger_n 0 10f
 

@@ -9,10 +9,11 @@ pileup_pair: two full-scale charges 20 us apart, from one operating point
 .csparam spacing={spacing}
 
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd-vdd_input_drop}
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} start=2u
-xchannel in out ibias vdd 0 vdd_logic trigger_n channel
+xchannel in out ibias vdd vdd_input 0 vdd_logic trigger_n channel
 cadc out 0 5p
 ccounter trigger_n 0 10f
 

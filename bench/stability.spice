@@ -4,14 +4,15 @@ stability: loop gain of the charge loop and of the vload buffer, by Tian's doubl
 * the leaves wired as in the channel, with a probe in each loop
 * Keep this wiring and its wire loads equal to the channel's, which holds the same blocks.
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd-vdd_input_drop}
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector
-xota in x_drive vdd 0 vbp vcp vcn vbn ota
+xota in x_drive vdd vdd_input 0 vbp vcp vcn vbn ota
 xcore in x ref node0 vdd 0 nsink ncasc psrc pcasc drain_cascode core
 xload node0 vload 0 load
 xfollower node0 out vdd 0 vbf follower
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense
+xbias ibias vdd vdd_input 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense
 + reset_sink steer_on comparator_p comparator_n startup bias
 xtrigger x vdd 0 vdd_logic comparator_p comparator_n startup reset_on reset_on_b trigger_n trigger
 xfast_sink in vdd 0 reset_on reset_on_b reset_sink ncasc steer_on fast_sink

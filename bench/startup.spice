@@ -3,10 +3,11 @@ startup: supply ramp from zero, detector discharged
 .include circuit/channel.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})
+vdd_input vdd_input 0 pwl(0 0 10u {vdd-vdd_input_drop})
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector
-xchannel in out ibias vdd 0 vdd_logic trigger_n channel
+xchannel in out ibias vdd vdd_input 0 vdd_logic trigger_n channel
 cadc out 0 5p
 ccounter trigger_n 0 10f
 .save v(out) v(in) v(xchannel.x) v(xchannel.xtrigger.state)

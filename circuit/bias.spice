@@ -1,5 +1,5 @@
 * bias: nA mirror chain, ref and vload
-.subckt bias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense
+.subckt bias ibias vdd vdd_input vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload_sense
 + reset_sink steer_on comparator_p comparator_n startup
 * master
 xmaster master master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA, 50 nA per um at L=2
@@ -118,7 +118,7 @@ xcdrain drain_cascode vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 * the scaled source, which follows vdd.
 xtapupper vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=240 $ 0.15 of vdd, 2 uA through the divider
 xtaplower tap vss vss sky130_fd_pr__res_high_po w=0.35 l=1360 $ 0.85 of vdd
-xreplica raw raw tap vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.67 l=2 ad=1.93 as=1.93 pd=13.92 ps=13.92 $ the follower's density at 0.2 uA, cancels its V_SG
+xreplica raw raw tap tap sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ the follower's current density, 6.75 nA a square, at 0.2 uA, so it cancels its V_SG; well on its source, as the follower's
 xtapsink raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 uA, a tenth of the divider's current
 * filter
 xpseudobias pseudogate pseudogate raw raw sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ ten unit fingers at 0.1 nA each, 0.1 V less V_SG than a unit
@@ -126,7 +126,7 @@ xnpseudo pseudogate nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 a
 xpseudo1 pseudo1 pseudogate raw raw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ subthreshold at zero drain bias, gigaohms
 xpseudo2 pseudo2 pseudogate pseudo1 raw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 xpseudo3 filtered pseudogate pseudo2 raw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=141.42 l=141.42 $ 40 pF
+xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200 $ 80 pF; 40 pF let the follower's gate follow vload, 0.6 e- more
 * start-up bypass
 * The timer node jumps with the supply and the 1 nA unit drains it in a few ms,
 * so the filter charges through the switch and is then left to the pseudo-resistor.
@@ -135,13 +135,24 @@ xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=141.42 l=141.42 $ 40 pF
 xbypass raw startup_low filtered raw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs, in raw's well
 xctimer vdd startup sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xntimer startup nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
+* The timer starts again when vdd_input comes up after vdd. While vdd_input is more than a
+* threshold below vdd this device holds the timer node at vdd, and the timer runs its whole length
+* once vdd_input passes. A capacitor from vdd_input cannot do it: behind a board filter of a few
+* ms, vdd_input rises more slowly than the unit drains the node.
+xtimer_hold startup vdd_input vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so that it stays off with vdd_input 0.1 V low
 * vload follower
 * The input device's source is the sense port, joined to vload at R0 in the channel, so the
 * stability bench can open this loop between the two.
-xfollow drive filtered vload_sense vdd sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=2 nf=40 ad=580 as=580 pd=2023 ps=2223 $ 27 uA at tt, 4000 um2 of gate for low 1/f; 8000 um2 cost 5 deg of the loop's margin for 2 e-
+* The sense device and its replica each sit in a well on their own source. With the wells on
+* vdd, the body effect moved vload by about a fifth of any step of vdd, and node0 with it.
+* The cost is noise: the body no longer adds its transconductance, so the device's channel
+* noise reaches vload about n = 1.3 times larger, and its gate-to-well capacitance now rides
+* on vload and drags filtered with it. The wider, shorter device, the larger filter
+* capacitor and the larger compensation capacitor win back all but 0.4 e-.
+xfollow drive filtered vload_sense vload_sense sky130_fd_pr__pfet_g5v0d10v5 w=4000 l=1 nf=80 ad=1160 as=1160 pd=4046 ps=4446 $ 27 uA at tt in weak inversion, 4000 um2 of gate for low 1/f; at L = 2 um its noise was 3 e- higher
 xrsink drive vss vss sky130_fd_pr__res_high_po w=1.41 l=348 $ sets 27 uA at tt (20 to 37 uA over the corners), no bias line noise
 xoutput vload drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=29.0 as=29.0 pd=202.32 ps=202.32 $ shunt feedback, sources R0's current
-xccomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, dominant pole; 7.8 pF left 65 deg with the wider sense device
+xccomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=89.44 l=89.44 $ 16 pF, dominant pole; with the sense device's drain junction now on vload, 10 pF left 62 deg
 xcload vload vss sky130_fd_pr__cap_mim_m3_1 w=40.00 l=40.00 $ 3.2 pF
 * OTA lines
 * Each line is the reference branch that the OTA's device is scaled from. The sink and
@@ -185,14 +196,16 @@ xvbp_bypass vbp_raw startup_low vbp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=
 xstartup_invert_n startup_low startup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timer inverted for the PMOS switch
 xstartup_invert_p startup_low startup vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, no current once settled
 xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
-xvcp_diode vcp_raw vcp_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leaves 0.46 to 0.53 V across the input device
+* The vcp line sits on vdd_input with the input device and its cascode: vcp keeps its V_SG as
+* vdd_input moves, and no p+ of the line lies in a well on the other supply.
+xvcp_diode vcp_raw vcp_raw vdd_input vdd_input sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leaves 0.46 to 0.53 V across the input device
 xvcp_feed vcp_raw master vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
-xvcp_filter vcp_raw vcp_gate vcp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbp
-xvcp_gate vcp_gate vcp_gate vcp_raw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbp
+xvcp_filter vcp_raw vcp_gate vcp vdd_input sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on vbp
+xvcp_gate vcp_gate vcp_gate vcp_raw vdd_input sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=1 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ as on vbp
 xvcp_gate_cascode vcp_gate ncasc vcp_gate_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
 xvcp_gate_sink vcp_gate_mid nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink unit
-xvcp_bypass vcp_raw startup_low vcp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
-xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
+xvcp_bypass vcp_raw startup_low vcp vdd_input sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the timer runs
+xcvcp vcp vdd_input sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF
 * follower line
 * The reference diode and its resistor are the follower's sink at 1/50, filtered like vbn.
 xvbf_feed vbf_raw otamirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA

@@ -1,11 +1,11 @@
 * channel: the blocks and the estimated wire loads between them
-.subckt channel in out ibias vdd vss vdd_logic trigger_n
+.subckt channel in out ibias vdd vdd_input vss vdd_logic trigger_n
 
-xota in x vdd vss vbp vcp vcn vbn ota
+xota in x vdd vdd_input vss vbp vcp vcn vbn ota
 xcore in x ref node0 vdd vss nsink ncasc psrc pcasc drain_cascode core
 xload node0 vload vss load
 xfollower node0 out vdd vss vbf follower
-xbias ibias vdd vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
+xbias ibias vdd vdd_input vss vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
 + reset_sink steer_on comparator_p comparator_n startup bias
 
 * fast reset

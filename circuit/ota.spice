@@ -1,19 +1,23 @@
 * ota: folded cascode with one PMOS input device
-.subckt ota in x vdd vss vbp vcp vcn vbn
+.subckt ota in x vdd vdd_input vss vbp vcp vcn vbn
 
 * input device
+* Source and n-well on vdd_input, a supply of its own: the loop holds V_SG, so in follows the
+* source, and with the source on vdd each mV of vdd drew 10.7 fC from the detector through C_F.
 * 196 uA at tt, near weak inversion: 3.7 mS at tt, 3.2 mS at 3.0 V and 70 C, 1500 um2 of gate
 * against 1/f. It carries the folding sink's current less the load branch's.
 * At L = 0.5 rather than 1 um the same gate area gives 11% more g_m and 0.4 pF less gate
 * capacitance on in, both of which speed up the charge loop; its 1/f is 11% higher.
-xinput input_drain in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3000 l=0.5 nf=32 ad=870 as=870 pd=3018.6 ps=3206.1
+xinput input_drain in vdd_input vdd_input sky130_fd_pr__pfet_g5v0d10v5 w=3000 l=0.5 nf=32 ad=870 as=870 pd=3018.6 ps=3206.1
 
 * input cascode
-* Holds the input drain about 0.5 V below vdd. In the first cut the input device's 0.3 pF of
+* Holds the input drain about 0.5 V below vdd_input. In the first cut the input device's 0.3 pF of
 * gate-drain overlap saw the fold node, which moves four times as much as in, and made
 * 1.5 pF on in. Here the overlap sees input_drain, which moves about as much as in.
-* Its g_m matches the input device's; vcp holds its gate alone.
-xcascode_in fold vcp input_drain vdd sky130_fd_pr__pfet_g5v0d10v5 w=1500 l=0.5 nf=16 ad=435 as=435 pd=1509.3 ps=1696.8
+* Its g_m matches the input device's; vcp holds its gate alone. It shares the input device's
+* well on vdd_input. In a well on vdd, its threshold and so input_drain moved with vdd, and
+* input_drain's p+ would conduct into that well whenever vdd fell first.
+xcascode_in fold vcp input_drain vdd_input sky130_fd_pr__pfet_g5v0d10v5 w=1500 l=0.5 nf=16 ad=435 as=435 pd=1509.3 ps=1696.8
 
 * folding sink
 * 238 uA at tt, a moderately inverted device over a 1.9 kOhm poly resistor that drops 0.46 V.

@@ -596,3 +596,38 @@ gate-source capacitance seen from node0 (10.7 pF). The kit's charge model is not
 and from out the gate-source capacitance reads about 1.3 pF less. The follower's block deck
 now moves a copy's node0 and out together and takes c_out from out's current alone, 1.63 pF
 at tt. model_agreement then reads 0.25 to 1.54% over the corners.
+
+The vload buffer's wells on their sources cost noise and margin
+---------------------------------------------------------------
+
+With the wells of the vload buffer's sense device and its replica moved from vdd to their own
+sources (review finding L1), the noise bench read 448.8 e- at ss_hot_caps_low against 447.5 e-
+before, and the vload loop's margin fell from 70.2 to 61.7 deg at ss_hot_res_high_caps_low
+(``signoff sim`` of the noise and stability benches on the schematic blocks and the extracted
+core). Two causes. With its body on vdd, an AC ground, the sense device's current answered to
+its source through g_m + g_mb; on its source it answers through g_m alone, so its channel noise
+reaches vload about n = 1.34 times larger (the buffer's share rose from 38.0 to 52.5 e-). Its
+gate-to-well capacitance, several pF in weak inversion, now ties filtered to vload instead of
+vdd, so the gate follows part of the noise. And its drain junction, now to the source's well,
+couples drive to vload, which cost the loop 8 deg.
+
+Fix, from noise and stability runs at ss_hot_caps_low and ss_hot_res_high_caps_low: the
+compensation capacitor from 10 to 16 pF (margin 71.7 deg at the worst corner, 73.4 at tt); the
+filter capacitor from 40 to 80 pF (448.2 e-; 120 pF gave only 0.1 e- more for 20000 um2 more);
+the sense device at 4000/1 um instead of 2000/2 um, deeper in weak inversion (447.9 e-; 1000/2
+read 448.7, 6000/1 read 447.8 and cost 4 deg), with its replica resized to the same current
+density so that vload stays where it was. The ENC stays 0.4 e- above the ENC margin's
+447.5 e-. Its power cannot grow, and each further e- would need about half as much current
+again in the sense device.
+
+An operating point with vdd_input low moved in the transient
+------------------------------------------------------------
+
+With vdd_input 0.1 V below vdd at tt, the linearity bench read a tail of 0.109% FS against
+0.026% with the supplies equal, and other_sign 0.90% against 0.30%. x stood 3.4 mV from its
+operating point 0.5 us into every run: the operating point, started from a nodeset that put in
+0.1 V too high, had stopped on a point of the nA loops that is not a rest point, and the
+transient then settled it. Fix: ``make nodeset`` adds a third rest point with vdd_input 0.1 V
+low, and every node that moves with that drop gets its share as a term in vdd_input_drop. With
+only in's nodeset lowered by hand, x moved by 3 nV over the first microsecond; with the new
+nodeset ``make input_drop`` reads a tail of 0.026% FS at tt.

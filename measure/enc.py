@@ -44,6 +44,21 @@ def enc_shares(frequency, densities, shaping=1e-6, low_edge=LOW_EDGE):
     return {key: enc_electrons(frequency, value, shaping, low_edge, name=key) for key, value in densities.items()}
 
 
+def supply_enc_per_density(frequency, supply_gain, transimpedance, shaping=1e-6, low_edge=LOW_EDGE, name="supply"):
+    """ENC in electrons rms that 1 nV/rtHz of white noise on a supply adds.
+
+    supply_gain is out per volt on the supply (V/V, complex or magnitude), transimpedance out per
+    ampere into in (V/A), both on the frequencies given. The supply's noise is referred to in as a
+    current of 1 nV/rtHz times |supply_gain| / |transimpedance|.
+    """
+    frequency, gain = checked_series(frequency, np.abs(np.asarray(supply_gain)), name, "frequency")
+    _, impedance = checked_series(frequency, np.abs(np.asarray(transimpedance)), f"{name} transimpedance", "frequency")
+    if np.any(impedance <= 0):
+        raise MeasurementError(f"{name}: transimpedance is not positive everywhere")
+    current = 1e-9 * gain / impedance
+    return enc_electrons(frequency, current**2, shaping, low_edge, name)
+
+
 def shot_noise_ratio(frequency, density, current, shaping=1e-6, low_edge=LOW_EDGE, name="unit"):
     """A device's current noise over the shot noise 2qI of its current, both weighted as in the ENC."""
     current = float(current)

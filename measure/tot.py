@@ -71,6 +71,39 @@ def set_window(time, values, level, active_low=True, name="trigger"):
     return Window(t_set, t_clear)
 
 
+@dataclass
+class SetState:
+    """One set state of a trigger trace; set_time is None if the record starts set, clear_time None if it ends set."""
+
+    set_time: float | None
+    clear_time: float | None
+
+    @property
+    def width(self):
+        if self.set_time is None or self.clear_time is None:
+            raise MeasurementError("a set state that the record cuts has no width")
+        return self.clear_time - self.set_time
+
+
+def set_states(time, values, level, active_low=True, name="trigger"):
+    """Every set state of a trigger trace in order, with the crossing times of level interpolated.
+
+    Unlike set_window, the trace may start or end set and may set any number of times.
+    """
+    time, values = _trace(time, values, name)
+    entering = -1 if active_low else 1
+    states = []
+    # a sample on the level counts as below it, as in crossings
+    if (values[0] > level) != active_low:
+        states.append(SetState(None, None))
+    for t, direction in crossings(time, values, level, name):
+        if direction == entering:
+            states.append(SetState(t, None))
+        else:
+            states[-1].clear_time = t
+    return states
+
+
 def latch_set(values, level, name="trigger state"):
     """Whether a trace of the latch's state (high when set) ever rises above level."""
     values = np.asarray(values, dtype=float)

@@ -86,3 +86,47 @@ def test_leaf_names_without_a_probe_node_fail():
 def test_leaf_names_that_collide_fail():
     with pytest.raises(MeasurementError, match="two nodes"):
         leaf_voltages({"in": 2.4, "xchannel.in": 2.3, "xchannel.x": 2.36, "xchannel.vload": 2.5})
+
+
+@pytest.mark.xfail(reason="listed miss: the expected offset of x was worked out as 0.0120, "
+                          "but 2.357 - 0.785 * 3.0 is 0.0020", strict=True)
+def test_a_node_on_vdd_input_takes_its_share_of_the_drop_first_case():
+    low = {"in": 2.1, "xchannel.x": 2.357}
+    high = {"in": 2.7, "xchannel.x": 2.828}
+    dropped = {"in": 2.3, "xchannel.x": 2.5929}
+    text = " ".join(nodeset_lines(low, high, 3.0, 3.6, dropped, 3.3, 0.1))
+    assert "v(xchannel.x)={0.0120+0.7850*vdd+0.0040*vdd_input_drop}" in text
+
+
+def test_a_node_on_vdd_input_takes_its_share_of_the_drop():
+    low = {"in": 2.1, "xchannel.x": 2.357}
+    high = {"in": 2.7, "xchannel.x": 2.828}
+    # at 3.3 V with vdd_input 0.1 V low, in rests 0.1 V lower and x 0.4 mV higher
+    dropped = {"in": 2.3, "xchannel.x": 2.5929}
+    lines = nodeset_lines(low, high, 3.0, 3.6, dropped, 3.3, 0.1)
+    text = " ".join(lines)
+    assert "v(in)={-0.9000+1.0000*vdd-1.0000*vdd_input_drop}" in text
+    assert "v(xchannel.x)={0.0020+0.7850*vdd+0.0040*vdd_input_drop}" in text
+
+
+def test_a_node_that_ignores_the_drop_has_no_drop_term():
+    low = {"in": 2.1, "xchannel.x": 2.357}
+    high = {"in": 2.7, "xchannel.x": 2.828}
+    dropped = {"in": 2.4, "xchannel.x": 2.5925}
+    text = " ".join(nodeset_lines(low, high, 3.0, 3.6, dropped, 3.3, 0.1))
+    assert "vdd_input_drop" not in text
+
+
+@pytest.mark.parametrize("drop", [0.0, -0.1, None])
+def test_the_dropped_rest_point_needs_a_positive_drop(drop):
+    low = {"in": 2.1, "xchannel.x": 2.357}
+    high = {"in": 2.7, "xchannel.x": 2.828}
+    with pytest.raises(MeasurementError):
+        nodeset_lines(low, high, 3.0, 3.6, dict(low), 3.3, drop)
+
+
+def test_the_dropped_rest_point_must_name_the_same_nodes():
+    low = {"in": 2.1, "xchannel.x": 2.357}
+    high = {"in": 2.7, "xchannel.x": 2.828}
+    with pytest.raises(MeasurementError, match="different nodes"):
+        nodeset_lines(low, high, 3.0, 3.6, {"in": 2.3}, 3.3, 0.1)

@@ -5,7 +5,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # bench elements of the stability deck that the channel does not hold
-FIXTURE = {"vdd", "vlogic", "xreference", "xdetector", "cadc", "ccounter"}
+FIXTURE = {"vdd", "vdd_input", "vlogic", "xreference", "xdetector", "cadc", "ccounter"}
 PROBES = {"vprobe_x": ("x", "x_drive"), "vprobe_vload": ("vload_sense", "vload")}
 # the deck's nets under their channel names
 RENAMED = {"0": "vss", "x_drive": "x", "vload_sense": "vload"}
@@ -78,7 +78,7 @@ def stability_wiring(text):
 
 def channel_wiring(text):
     ports, found = channel_body(text)
-    if ports != ["in", "out", "ibias", "vdd", "vss", "vdd_logic", "trigger_n"]:
+    if ports != ["in", "out", "ibias", "vdd", "vdd_input", "vss", "vdd_logic", "trigger_n"]:
         raise ValueError(f"channel ports are {ports}")
     return found
 
@@ -110,6 +110,7 @@ def test_stability_deck_wires_the_channel():
     ("ref vload vload\n", "ref vload vload_sense\n", "xbias"),
     ("startup bias", "startup_low bias", "xbias"),
     ("reset_on_b reset_sink ncasc", "reset_on_b reset_sink pcasc", "xfast_sink"),
+    ("xota in x vdd vdd_input vss", "xota in x vdd vdd vss", "xota"),
 ])
 def test_a_changed_channel_is_caught(old, new, changed):
     channel, stability = texts()

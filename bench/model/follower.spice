@@ -2,8 +2,9 @@ model bench: the follower against node0
 .include bench/fixture.spice
 
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd}
 xreference vdd ibias reference
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
+xbias ibias vdd vdd_input 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
 + reset_sink steer_on comparator_p comparator_n startup bias
 xfollower node0 out vdd 0 vbf follower
 

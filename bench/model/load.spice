@@ -2,8 +2,9 @@ model bench: R0 and C0 seen from node0
 .include bench/fixture.spice
 
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd}
 xreference vdd ibias reference
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
+xbias ibias vdd vdd_input 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
 + reset_sink steer_on comparator_p comparator_n startup bias
 xload node0 vload 0 load
 

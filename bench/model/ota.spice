@@ -2,10 +2,11 @@ model bench: the OTA with in and x held at rest
 .include bench/fixture.spice
 
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd}
 xreference vdd ibias reference
-xbias ibias vdd 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
+xbias ibias vdd vdd_input 0 vbp vcp vcn vbn vbf nsink ncasc psrc pcasc drain_cascode ref vload vload
 + reset_sink steer_on comparator_p comparator_n startup bias
-xota in x vdd 0 vbp vcp vcn vbn ota
+xota in x vdd vdd_input 0 vbp vcp vcn vbn ota
 
 * Ramps in place of DC sweeps: below about 10 Hz the bias lines' filters let the input's
 * g_m rise by a fifth, which a pulse never sees. in goes down 20 mV, then up 420 mV in 10 us

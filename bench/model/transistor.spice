@@ -4,10 +4,11 @@ model bench: the channel on transistors, the eight charges of the gain line
 
 .param charge=0.075p
 vdd vdd 0 {vdd}
+vdd_input vdd_input 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 xreference vdd ibias reference
 xdetector in 0 detector charge={charge} start=2u
-xchannel in out ibias vdd 0 vdd_logic trigger_n channel
+xchannel in out ibias vdd vdd_input 0 vdd_logic trigger_n channel
 cadc out 0 5p
 ccounter trigger_n 0 10f
 
