@@ -66,69 +66,71 @@ The core is drawn as a common centroid in Magic from the kit's device generators
 
 ## Results
 
-Every figure below is from `signoff run signoff/channel.toml` at commit 4c9a558. It simulates the drawn core, extracted with its capacitance by Magic, and the other blocks as transistor netlists with junction areas and the estimated wire loads between blocks. The worst figure is taken over the seven sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and two crossings of the specification's ranges at 3.0 V and 70 C, ss_hot_res_high_caps_low (res high, cap low), where `x` has the least room, and ss_hot_caps_low (ss, res and cap low), where the ENC has the least margin.
+Every figure below is from `signoff run signoff/channel.toml` at commit 7658f67. It simulates the drawn core, extracted with its capacitance by Magic, and the other blocks as transistor netlists with junction areas and the estimated wire loads between blocks. The worst figure is taken over the seven sign-off corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, res and cap high), ff_cold and ff_hot (3.6 V, res and cap low), and two crossings of the specification's ranges at 3.0 V and 70 C, ss_hot_res_high_caps_low (res high, cap low), where `x` has the least room, and ss_hot_caps_low (ss, res and cap low), where the ENC has the least margin.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
-| function_typical, pulse height for 0.3 pC | 216.75 to 293.25 mV | 251.4 mV | tt only | 260.9 mV | function |
-| function | 216.75 to 293.25 mV | 251.4 mV | 228.2 (ss_hot) to 278.8 mV | 235.9 to 290.4 mV | function |
-| power, at tt | at most 1.3 mW | 1.2835 mW | tt only | 1.2835 mW | function |
+| function_typical, pulse height for 0.3 pC | 216.75 to 293.25 mV | 251.4 mV | tt only | 260.8 mV | function |
+| function | 216.75 to 293.25 mV | 251.4 mV | 228.1 (ss_hot) to 278.8 mV | 235.9 to 290.4 mV | function |
+| power, at tt, vdd and `vdd_input` | at most 1.3 mW | 1.2835 mW, 0.653 of it from `vdd_input` | tt only | 1.2835 mW | function |
 | charge_gain | 0.7225 to 0.9775 V/pC | 0.838 V/pC | 0.760 (ss_hot) to 0.928 V/pC | 0.786 to 0.965 V/pC | linearity |
-| inl | at most 0.2% FS | 0.046% FS | 0.127% FS | 0.209% FS, missed | linearity |
-| inl_mismatch_crossing, worst of 10 samples at ss_hot_res_high_caps_low | at most 0.2% FS | crossing only | 0.181% FS (0.107 to 0.181) | not run | linearity |
-| tail | at most 0.1% FS | 0.024% FS | 0.052% FS (ff_hot) | 0.062% FS | linearity |
+| inl | at most 0.2% FS | 0.044% FS | 0.118% FS | 0.199% FS | linearity |
+| inl_mismatch_crossing, worst of 10 samples at ss_hot_res_high_caps_low | at most 0.2% FS | crossing only | 0.150% FS (0.095 to 0.150) | not run | linearity |
+| tail | at most 0.1% FS | 0.026% FS | 0.055% FS (ff_hot) | 0.065% FS | linearity |
 | tail_mismatch, worst of 10 samples at tt | at most 0.1% FS | 0.038% FS | tt only | not run | linearity |
-| leakage_gain_shift | at most 1% | 0.028% | 0.130% | 0.256% | leakage |
-| leakage_gain_shift_mismatch, worst of 10 samples at tt | at most 1% | 0.079% | tt only | not run | leakage |
-| other_sign, 0.03 to 0.15 pC of the other sign against +0.15 pC | at most 1% | 0.28% | 0.46% (ss_cold) | 0.45% | other_sign |
-| other_sign_leakage, the same at -0.5 nA | at most 1% | 0.50% | 0.65% (ss_hot_res_high_caps_low) | 1.19%, missed | other_sign |
-| rise_time | at most 250 ns | 67.9 ns | 78.7 ns | 78.8 ns | linearity |
-| enc, estimated from .noise | at most 450 e- rms | 394.8 e- | 447.5 e- (ss_hot_caps_low) | 447.4 e- | noise |
-| stability, worst loop | at least 60 deg | 70.6 deg | 69.5 deg (ff_cold) | 69.5 deg | stability |
+| leakage_gain_shift | at most 1% | 0.026% | 0.130% | 0.258% | leakage |
+| leakage_gain_shift_mismatch, worst of 10 samples at tt | at most 1% | 0.089% | tt only | not run | leakage |
+| other_sign, 0.03 to 0.15 pC of the other sign against +0.15 pC | at most 1% | 0.30% | 0.47% (ff_cold) | 0.43% | other_sign |
+| other_sign_leakage, the same at -0.5 nA | at most 1% | 0.44% | 0.66% (ss_hot_res_high_caps_low) | 1.24%, missed | other_sign |
+| rise_time | at most 250 ns | 68.0 ns | 78.8 ns | 78.9 ns | linearity |
+| enc, estimated from .noise | at most 450 e- rms | 394.9 e- | 447.9 e- (ss_hot_caps_low) | 447.8 e- | noise |
+| stability, worst loop | at least 60 deg | 73.4 deg | 71.7 deg (ss_hot_res_high_caps_low) | 71.7 deg | stability |
 | startup | at most 50 ms | 17.3 ms | 28.7 ms (ff_hot) | 28.7 ms | startup |
-| fast_reset_typical, time over threshold from its line, 1.2 to 6.0 pC | at most 1% of the largest | 0.004% | tt only | 0.005% | fast_reset |
-| fast_reset | at most 1% of the largest | 0.004% | 0.034% (ff_cold) | 0.041% | fast_reset |
+| fast_reset_typical, time over threshold from its line, 1.2 to 6.0 pC | at most 1% of the largest | 0.005% | tt only | 0.004% | fast_reset |
+| fast_reset | at most 1% of the largest | 0.005% | 0.039% (ff_cold) | 0.036% | fast_reset |
 | fast_reset_slope, time over threshold per pC | 8 to 12 us/pC | 9.56 us/pC | 8.74 (ff_hot) to 10.59 us/pC | 8.74 to 10.59 us/pC | fast_reset |
+| vdd_rejection, input charge per mV of a vdd step, the worst reading (Supplies, below) | at most 0.2 fC/mV | 0.124 fC/mV | 0.159 fC/mV (ss_hot_caps_low) | 0.158 fC/mV | supply |
+| enc_supplies, enc with 1.2 nV/√Hz on `vdd_input` and 20 nV/√Hz on vdd | at most 450 e- rms | 397.1 e- | 449.8 e- (ss_hot_caps_low) | 449.7 e- | noise |
 | tot_logic, failures of the counter's bench | 0 | 0 | no corners | logic, no schematic | tot_logic |
 | tot_logic_reset, unknown outputs after reset | 0 | 0 | no corners | logic, no schematic | tot_logic |
 | tot_flow_violations, routing and antenna | 0 | 0 | no corners | logic, no schematic | tot_flow |
 | tot_flow_setup_slack, worst of ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 4.45 ns | no corners | logic, no schematic | tot_flow |
 | tot_flow_hold_slack, the same | at least 0 ns | 0.159 ns | no corners | logic, no schematic | tot_flow |
-| model_agreement, the model's gain against the transistors' | at most 3% | 0.71% | 1.54% (ff_hot) | not run | model |
+| model_agreement, the model's gain against the transistors' | at most 3% | 0.73% | 1.58% (ff_hot) | not run | model |
 
-The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup other_sign fast_reset --schematic --samples 0` at commit 4c9a558, worst over the same corners. The schematic misses the inl and other_sign_leakage rows at ss_hot_res_high_caps_low, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF; with C_F small, `x` swings further in both directions. The rows are judged on the extracted core.
+The schematic column is from `signoff sim signoff/channel.toml function linearity leakage noise stability startup other_sign fast_reset supply --schematic --samples 0` at commit 7658f67, worst over the same corners. The schematic misses the other_sign_leakage row at ss_hot_res_high_caps_low and meets the inl row there with 0.4% of its limit to spare, because its MIM units are drawn at 477 fF and only the plate fringe that extraction adds (about 24 fF a unit) brings them to 0.5 pF; with C_F small, `x` swings further in both directions. The rows are judged on the extracted core.
 
-Every row is met at every corner, the faults check catches the five planted faults of the channel (and the core's configuration its layout fault), and both runs end in SIGNOFF PASS. The stretch rows are printed and gate nothing: enc_stretch misses its 300 e- at every corner, inl_model_stretch reads 0.15% FS at tt against 0.05%, and fast_reset_stretch reads at most 0.034% against 0.1%. The rows other_sign, other_sign_leakage, inl_mismatch_crossing, leakage_gain_shift_mismatch and fast_reset_slope are the project's own.
+Every row is met at every corner, the faults check catches the six planted faults of the channel (and the core's configuration its layout fault), and both runs end in SIGNOFF PASS. The stretch rows are printed and gate nothing: enc_stretch misses its 300 e- at every corner, inl_model_stretch reads 0.15% FS at tt against 0.05%, and fast_reset_stretch reads at most 0.039% against 0.1%. The rows other_sign, other_sign_leakage, inl_mismatch_crossing, leakage_gain_shift_mismatch, fast_reset_slope, vdd_rejection and enc_supplies are the project's own.
 
-The enc row is met with 2.5 e- to spare at ss_hot_caps_low, 0.56% of its limit. We aimed at 445 e- at every corner and crossing and missed it in three recorded attempts (`doc/failures.rst`, "ENC at the crossings"). R0 and the core, which the specification's R0, n and sink currents fix, give 429.0 e- there, and each of the design's own shares sits near its floor at the power it has. The follower's drain now follows its source through a native device on node0, with its deep n-well on that drain, so that a follower of 4500 um² loads neither node0 with its overlap nor out with its p-well: its share fell from 79.9 to 60.5 e- at ss_hot_caps_low, and out falls 1.7 to 2.0 times as fast as node0's steepest full-scale edge (the linearity bench's slew_margin). It also raised the tail at ff_hot from 0.020 to 0.052% FS, as the note "The bootstrapped follower raised the tail" explains.
+The enc row is met with 2.1 e- to spare at ss_hot_caps_low, 0.47% of its limit. We aimed at 445 e- at every corner and crossing and missed it in three recorded attempts (`doc/failures.rst`, "ENC at the crossings"), and the vload buffer's wells on their own sources, which keep vdd out of vload, cost another 0.4 e- ("The vload buffer's wells on their sources cost noise and margin"). R0 and the core, which the specification's R0, n and sink currents fix, give 428.7 e- there, and each of the design's own shares sits near its floor at the power it has. The follower's drain now follows its source through a native device on node0, with its deep n-well on that drain, so that a follower of 4500 um² loads neither node0 with its overlap nor out with its p-well: its share fell from 79.9 to 60.4 e- at ss_hot_caps_low, and out falls 1.7 to 2.0 times as fast as node0's steepest full-scale edge (the linearity bench's slew_margin). It also raised the tail at ff_hot from 0.020 to 0.052% FS (0.055% now), as the note "The bootstrapped follower raised the tail" explains.
 
 The noise bench's shares in e- rms at the sign-off corners, from the same run, with the ENC when every pair, tail and source unit of the core is at full shot noise, which the kit's .noise gives only in part (`enc_full_shot_e`):
 
 | Corner | R0 | Core | Input device and folding sink | Rest of the OTA | Follower | vload buffer | Bias lines | Fast reset | enc | Full shot noise |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 354.7 | 166.0 | 74.2 | 43.5 | 51.7 | 34.0 | 9.4 | 0.0 | 405.8 | 439.8 |
-| ff_hot | 391.2 | 174.1 | 87.1 | 57.1 | 57.9 | 33.1 | 7.7 | 0.0 | 445.8 | 472.5 |
-| ss_cold | 308.5 | 157.6 | 73.6 | 40.7 | 43.5 | 28.7 | 8.8 | 0.0 | 360.4 | 395.0 |
-| ss_hot | 339.9 | 167.0 | 86.6 | 52.0 | 49.4 | 29.6 | 7.1 | 0.0 | 396.2 | 424.0 |
-| ss_hot_caps_low | 395.0 | 167.1 | 86.6 | 60.2 | 60.5 | 38.0 | 9.9 | 0.0 | 447.5 | 472.3 |
-| ss_hot_res_high_caps_low | 340.9 | 167.0 | 85.9 | 52.3 | 47.9 | 30.8 | 8.4 | 0.0 | 396.9 | 424.6 |
-| tt | 342.0 | 164.8 | 78.7 | 46.0 | 49.0 | 30.4 | 8.3 | 0.0 | 394.8 | 427.2 |
+| ff_cold | 354.6 | 166.0 | 74.2 | 43.5 | 51.7 | 34.7 | 8.9 | 0.0 | 405.8 | 439.8 |
+| ff_hot | 391.1 | 174.1 | 87.1 | 57.1 | 57.8 | 38.3 | 7.5 | 0.0 | 446.0 | 472.8 |
+| ss_cold | 308.5 | 157.6 | 73.6 | 40.7 | 43.5 | 31.2 | 8.5 | 0.0 | 360.5 | 395.1 |
+| ss_hot | 339.8 | 167.0 | 86.6 | 52.0 | 49.4 | 35.5 | 7.0 | 0.0 | 396.6 | 424.3 |
+| ss_hot_caps_low | 394.9 | 167.1 | 86.6 | 60.2 | 60.4 | 43.9 | 9.7 | 0.0 | 447.9 | 472.7 |
+| ss_hot_res_high_caps_low | 340.7 | 167.0 | 85.9 | 52.3 | 47.9 | 36.4 | 8.2 | 0.0 | 397.2 | 425.0 |
+| tt | 341.9 | 164.8 | 78.7 | 46.0 | 49.0 | 33.7 | 8.0 | 0.0 | 394.9 | 427.3 |
 
-The same at the eleven crossings of `make crossings` at commit 4c9a558 (`doc/crossings.rst`):
+The same at the eleven crossings of `make crossings` at commit 7658f67 (`doc/crossings.rst`):
 
 | Corner | R0 | Core | Input device and folding sink | Rest of the OTA | Follower | vload buffer | Bias lines | Fast reset | enc | Full shot noise |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_caps_low | 358.0 | 157.7 | 73.4 | 45.7 | 53.6 | 39.3 | 12.3 | 0.0 | 406.3 | 437.3 |
-| ss_hot_caps_low | 395.0 | 167.1 | 86.6 | 60.2 | 60.5 | 38.0 | 9.9 | 0.0 | 447.5 | 472.3 |
-| ff_hot_3v0_caps_low | 392.0 | 171.9 | 88.2 | 60.2 | 59.9 | 35.6 | 7.7 | 0.0 | 446.7 | 472.9 |
-| ff_hot_3v0_caps_high | 337.2 | 171.8 | 88.0 | 51.9 | 49.0 | 28.1 | 5.6 | 0.0 | 396.1 | 425.4 |
-| ff_cold_caps_high | 305.8 | 165.9 | 74.4 | 38.8 | 42.0 | 25.0 | 6.9 | 0.0 | 361.3 | 399.1 |
-| ss_hot_res_high_caps_low | 340.9 | 167.0 | 85.9 | 52.3 | 47.9 | 30.8 | 8.4 | 0.0 | 396.9 | 424.6 |
-| ff_hot_3v0_res_high_caps_low | 338.2 | 171.9 | 87.4 | 52.3 | 47.5 | 28.9 | 6.6 | 0.0 | 396.8 | 426.0 |
-| ss_hot_res_low_caps_high | 393.5 | 167.0 | 87.3 | 59.4 | 61.6 | 36.3 | 8.4 | 0.0 | 446.2 | 471.1 |
-| ff_hot_res_low_caps_high | 390.0 | 174.0 | 87.8 | 56.4 | 59.0 | 31.9 | 6.5 | 0.0 | 444.7 | 471.5 |
-| ss_cold_res_high_caps_low | 309.2 | 157.7 | 73.0 | 40.9 | 42.3 | 31.1 | 10.3 | 0.0 | 361.0 | 395.6 |
-| ff_cold_res_high_caps_low | 306.4 | 165.9 | 73.8 | 39.0 | 40.8 | 26.9 | 8.2 | 0.0 | 361.7 | 399.4 |
+| ss_cold_caps_low | 357.9 | 157.7 | 73.4 | 45.7 | 53.5 | 39.9 | 11.7 | 0.0 | 406.2 | 437.2 |
+| ss_hot_caps_low | 394.9 | 167.1 | 86.6 | 60.2 | 60.4 | 43.9 | 9.7 | 0.0 | 447.9 | 472.7 |
+| ff_hot_3v0_caps_low | 391.8 | 171.9 | 88.2 | 60.2 | 59.8 | 42.3 | 7.5 | 0.0 | 447.1 | 473.3 |
+| ff_hot_3v0_caps_high | 337.1 | 171.8 | 88.0 | 51.9 | 48.9 | 34.3 | 5.5 | 0.0 | 396.5 | 425.7 |
+| ff_cold_caps_high | 305.8 | 165.9 | 74.4 | 38.8 | 42.0 | 27.1 | 6.7 | 0.0 | 361.4 | 399.1 |
+| ss_hot_res_high_caps_low | 340.7 | 167.0 | 85.9 | 52.3 | 47.9 | 36.4 | 8.2 | 0.0 | 397.2 | 425.0 |
+| ff_hot_3v0_res_high_caps_low | 338.0 | 171.9 | 87.4 | 52.3 | 47.4 | 35.0 | 6.4 | 0.0 | 397.1 | 426.3 |
+| ss_hot_res_low_caps_high | 393.4 | 167.0 | 87.3 | 59.4 | 61.5 | 42.8 | 8.2 | 0.0 | 446.6 | 471.5 |
+| ff_hot_res_low_caps_high | 389.8 | 174.0 | 87.8 | 56.4 | 58.9 | 37.4 | 6.3 | 0.0 | 445.0 | 471.8 |
+| ss_cold_res_high_caps_low | 309.1 | 157.7 | 73.0 | 40.9 | 42.3 | 32.6 | 10.0 | 0.0 | 361.1 | 395.6 |
+| ff_cold_res_high_caps_low | 306.3 | 165.9 | 73.8 | 39.0 | 40.8 | 28.2 | 7.8 | 0.0 | 361.7 | 399.5 |
 
 The datasheet, `doc/datasheet.rst`, and its generated tables come from the circuits before the 41 uA load branch, the fast reset and the bootstrapped follower, and have not been run again. They are listed in `signoff/pending` with the rest of the datasheet's work.
 
@@ -138,13 +140,13 @@ The decay constant at `out`, which the pole-zero setting downstream must follow,
 
 The plot comes from a linearity run at tt on the extracted core, before the 41 uA load branch. `make curves` draws it again from a fresh run, with the input noise spectrum, the ENC against shaping time and the overload recovery beside it in `doc/`.
 
-The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`. Its run at commit 4c9a558 meets every row at all eleven crossings, stability included, but the power row, which the specification states at tt alone (1.425 to 1.470 mW at 3.6 V). The charge gain spans 0.733 to 0.949 V/pC there, 1.5% and 2.9% inside its bounds, because the crossings pair low resistors with high capacitors and the other way round (design review, finding N1). `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`; that record predates the 41 uA load branch, the fast reset and the bootstrapped follower. The channel keeps its gain for charges of the other sign up to 0.15 pC, a quarter of full scale. Twice that, 0.3 pC, takes `x` to 2.91 V at ss_hot_res_high_caps_low and reads 12.8% low (a scratch run at the review of the 41 uA load branch, see `doc/design_review.rst`).
+The crossings that the sign-off corners leave out are run by `make crossings` and recorded in `doc/crossings.rst`. Its run at commit 7658f67 meets every row at all eleven crossings, stability included, but the power row, which the specification states at tt alone (1.425 to 1.470 mW at 3.6 V). The charge gain spans 0.733 to 0.949 V/pC there, 1.5% and 2.9% inside its bounds, because the crossings pair low resistors with high capacitors and the other way round (design review, finding N1). `make mismatch` runs the linearity and leakage benches over 100 fixed-seed samples at tt, recorded in `doc/budget.rst`; that record predates the 41 uA load branch, the fast reset and the bootstrapped follower. The channel keeps its gain for charges of the other sign up to 0.15 pC, a quarter of full scale. Twice that, 0.3 pC, takes `x` to 2.91 V at ss_hot_res_high_caps_low and reads 12.8% low (a scratch run at the review of the 41 uA load branch, see `doc/design_review.rst`).
 
 Every bench starts its operating points from `bench/nodeset.spice`, the channel's whole rest point, and the stability deck, which wires the blocks itself, from the same rest point renamed in `bench/nodeset_leaves.spice`. `make nodeset` writes both again from three runs at tt, at 3.0 and 3.6 V and with `vdd_input` 0.1 V low, so that each node follows the supply and the drop. It must be run after any change to a circuit. With the fast reset's latch and sink in the loop, operating points started from a few nodes fell back to transient ones under mismatch (`doc/failures.rst`).
 
 ### Supplies
 
-The supply bench steps each supply by +5 and -5 mV from its own operating point and reads out within 100 us, at its peak and behind a CR-RC^4 of 1 us, each against a 0.3 pC reference charge read the same way; a step that stays at out weighs about 2.8 times more behind the shaper than a pulse of the same height. A positive figure moves out as a positive charge does; both supplies read negative, and the steps of either sign agree within 1%. It also steps vdd with `vdd_input` fed from vdd through a 2 ms board filter, and steps vdd by 50 mV to see out settle. The noise bench gives the ENC per nV/√Hz of white noise on each supply. Figures for the +5 mV steps from the same run as the table above:
+The supply bench steps each supply by +5 and -5 mV from its own operating point and reads out within 100 us, at its peak and behind a CR-RC^4 of 1 us, each against a 0.3 pC reference charge read the same way; a step that stays at out weighs about 2.8 times more behind the shaper than a pulse of the same height. A positive figure moves out as a positive charge does; both supplies read negative, and the steps of either sign agree within 1%. It also steps vdd with `vdd_input` fed from vdd through a 2 ms board filter, and steps vdd by 50 mV to see out settle. The noise bench gives the ENC per nV/√Hz of white noise on each supply. Figures for the +5 mV steps, from the same run as the results above:
 
 | Corner | vdd, at out's peak (fC/mV) | vdd, shaped | vdd, `vdd_input` behind 2 ms, shaped | `vdd_input`, shaped | vload per mV of vdd (mV) | 50 mV of vdd: settled (us) | out's new level (mV) | ENC per nV/√Hz on `vdd_input` (e-) | on vdd (e-) | enc_supplies (e-) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -160,7 +162,7 @@ The vdd_rejection row takes the worst of vdd's steps read both ways, with and wi
 
 The board must keep `vdd_input` within 1.2 nV/√Hz and vdd within 20 nV/√Hz from 10 kHz to 1 MHz. The enc_supplies row adds both to the ENC: 449.8 e- at ss_hot_caps_low, within 1% of the limit as the enc row itself is there. `vdd_input`'s filter needs a time constant of 2 to 5 ms: shorter lets a step of vdd through (0.5 ms read 0.199 fC/mV at ss_hot_caps_low, design review finding P3), and longer delays the start-up. A diode across its resistor keeps `vdd_input` near vdd when vdd falls.
 
-`make supplies` records supplies out of order at tt, outside CI (`signoff/records/records.toml`):
+`make supplies` records supplies out of order at tt, outside CI (`signoff/records/records.toml`), at commit 7658f67; the falling vdd was also run at ss_cold and ff_hot with the same deck:
 
 | Case | vdd (uA) | `vdd_input` (uA) | trigger_n |
 |---|---|---|---|
@@ -170,7 +172,7 @@ The board must keep `vdd_input` within 1.2 nV/√Hz and vdd within 20 nV/√Hz f
 | start-up with `vdd_input` behind a 5 ms filter and a diode | 192 settled | 199 settled | never set; the channel settles in 29.2 ms against 50 |
 | vdd +50 mV with `vdd_input` behind a 0.5 ms filter | 191 to 196 | 198 | never set; out moves by 3.2 mV, 0.076 fC/mV at its peak |
 
-With `vdd_input` 0.1 V below vdd, the drop of a filter that several channels share, every row is met at tt and at ss_cold (`make input_drop`, outside CI): charge gain 0.773 to 0.838 V/pC, INL at most 0.057% FS, tail at most 0.026% FS, other_sign at most 0.47%, other_sign_leakage at most 0.55%, ENC 394.9 e- at tt, power 1.264 mW at tt and start-up 12.9 ms.
+With `vdd_input` 0.1 V below vdd, the drop of a filter that several channels share, every row is met at tt and at ss_cold (`make input_drop` at commit 7658f67, outside CI): charge gain 0.773 to 0.838 V/pC, INL at most 0.057% FS, tail at most 0.026% FS, other_sign at most 0.47%, other_sign_leakage at most 0.55%, ENC 394.9 e- at tt, enc_supplies 397.1 e-, vdd_rejection at most 0.125 fC/mV, stability at least 73.4 deg, power 1.264 mW at tt and start-up at most 12.9 ms.
 
 ## Controlled fast reset
 
@@ -233,8 +235,10 @@ Wall times on this machine:
 | Run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
 | one linearity run at tt (`signoff sim signoff/channel.toml linearity --corner tt --samples 0`) | 60 s | 60 s |
-| the whole CI (`.ci/run` in a clean clone with an empty HOME), at commit 4c9a558, seven corners; the two-core run shared the machine with runs on the other six cores | 16.6 min | 39.8 min |
-| `make crossings`, eleven corners and eight benches, three runs at a time, at commit 4c9a558, on three cores beside a CI run and a schematic run | 11.6 min | not run |
+| the whole CI (`.ci/run` in a clean clone with an empty HOME), at commit 7658f67, seven corners, the supply bench and six planted faults; the two-core run shared the machine with runs on the other six cores | 17.6 min | 50.0 min |
+| `make crossings`, eleven corners and eight benches, three runs at a time, at commit 7658f67, on three cores beside a two-core CI run, `make input_drop` and a schematic run | 14.2 min | not run |
+| the supply bench at tt, nine runs (`signoff sim signoff/channel.toml supply --corner tt --samples 0 -j 1`, on one core) | 57 s | not run |
+| `make supplies`, four decks, two runs at a time | 41 s | not run |
 | `make mismatch MISMATCH_JOBS=6`, 100 samples, before the fast reset | 24.7 min | not run |
 | one 6.0 pC fast reset at tt, 100 us with 50 ns steps, 2177 time points (the deck cut to one charge) | 8.5 s | not run |
 | the fast_reset bench at tt, five charges with 20 ns steps (`signoff sim signoff/channel.toml fast_reset --corner tt`, on one core) | 36 s | 36 s |
