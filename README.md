@@ -172,7 +172,7 @@ The board must keep `vdd_input` within 1.2 nV/√Hz and vdd within 20 nV/√Hz f
 | start-up with `vdd_input` behind a 5 ms filter and a diode | 192 settled | 199 settled | never set; the channel settles in 29.2 ms against 50 |
 | vdd +50 mV with `vdd_input` behind a 0.5 ms filter | 191 to 196 | 198 | never set; out moves by 3.2 mV, 0.076 fC/mV at its peak |
 
-With `vdd_input` 0.1 V below vdd, the drop of a filter that several channels share, every row is met at tt and at ss_cold (`make input_drop` at commit 7658f67, outside CI): charge gain 0.773 to 0.838 V/pC, INL at most 0.057% FS, tail at most 0.026% FS, other_sign at most 0.47%, other_sign_leakage at most 0.55%, ENC 394.9 e- at tt, enc_supplies 397.1 e-, vdd_rejection at most 0.125 fC/mV, stability at least 73.4 deg, power 1.264 mW at tt and start-up at most 12.9 ms.
+With `vdd_input` 0.1 V below vdd, the drop of a filter that several channels share, every row of the transistor benches is met at tt and at ss_cold (`make input_drop` at commit 7658f67, outside CI; the model, logic and flow rows do not see the pin): charge gain 0.773 to 0.838 V/pC, INL at most 0.057% FS, tail at most 0.026% FS, other_sign at most 0.47%, other_sign_leakage at most 0.55%, ENC 394.9 e- at tt, enc_supplies 397.1 e-, vdd_rejection at most 0.125 fC/mV, stability at least 73.4 deg, power 1.264 mW at tt and start-up at most 12.9 ms.
 
 ## Controlled fast reset
 
