@@ -11,7 +11,8 @@ vdd_input input_source 0 pwl(0 {vdd-vdd_input_drop} {step_start} {vdd-vdd_input_
 + {step_start+step_edge} {vdd-vdd_input_drop+step})
 vlogic vdd_logic 0 {vdd_logic}
 
-* board filter of vdd_input, 0.5 ms, the fastest
+* board filter of vdd_input, 0.5 ms
+* A quarter of the 2 ms that the board needs; the supply bench steps vdd behind 2 ms at every corner.
 rinput_filter input_source input_filtered 100
 cinput_filter input_filtered 0 5u
 dinput_filter input_filtered input_source board_diode

@@ -1,8 +1,6 @@
 """Post script of the supply bench: each pin's step as input charge, and the settling after a large step."""
 
-import os
-
-from common import check_trigger, fail_on_bad_run, load_transient, report, run_folder
+from common import check_trigger, environment_supply, fail_on_bad_run, load_transient, report, run_folder
 from measure import (MeasurementError, input_charge_per_mv, latch_set, measure_pulse, settling_time, shaped_departure,
                      signed_departure)
 
@@ -65,7 +63,7 @@ def main():
     # large steps of vdd
     # out settles to a level that vload's small share of vdd moves, so its settling is judged
     # against that level, whose shift is printed beside it.
-    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    supply = environment_supply("SIGNOFF_VDD")
     band = 1e-3 * gain * FULL_SCALE_CHARGE
     for suffix, direction in LARGE:
         wave = load_transient(folder / f"supply_vdd_large_{suffix}")

@@ -141,7 +141,7 @@ xntimer startup nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.
 * ms, vdd_input rises more slowly than the unit drains the node.
 xtimer_hold startup vdd_input vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so that it stays off with vdd_input 0.1 V low
 * vload follower
-* The input device's source is the sense port, joined to vload at R0 in the channel, so the
+* The sense device's source is the sense port, joined to vload at R0 in the channel, so the
 * stability bench can open this loop between the two.
 * The sense device and its replica each sit in a well on their own source. With the wells on
 * vdd, the body effect moved vload by about a fifth of any step of vdd, and node0 with it.
@@ -149,7 +149,7 @@ xtimer_hold startup vdd_input vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.
 * noise reaches vload about n = 1.3 times larger, and its gate-to-well capacitance now rides
 * on vload and drags filtered with it. The wider, shorter device, the larger filter
 * capacitor and the larger compensation capacitor win back all but 0.4 e-.
-xfollow drive filtered vload_sense vload_sense sky130_fd_pr__pfet_g5v0d10v5 w=4000 l=1 nf=80 ad=1160 as=1160 pd=4046 ps=4446 $ 27 uA at tt in weak inversion, 4000 um2 of gate for low 1/f; at L = 2 um its noise was 3 e- higher
+xfollow drive filtered vload_sense vload_sense sky130_fd_pr__pfet_g5v0d10v5 w=4000 l=1 nf=80 ad=1160 as=1160 pd=4046 ps=4446 $ 27 uA at tt in weak inversion, 4000 um2 of gate for low 1/f; at 2000/2 um the buffer's share was 2.5 e- higher
 xrsink drive vss vss sky130_fd_pr__res_high_po w=1.41 l=348 $ sets 27 uA at tt (20 to 37 uA over the corners), no bias line noise
 xoutput vload drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=29.0 as=29.0 pd=202.32 ps=202.32 $ shunt feedback, sources R0's current
 xccomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=89.44 l=89.44 $ 16 pF, dominant pole; with the sense device's drain junction now on vload, 10 pF left 62 deg

@@ -158,11 +158,11 @@ The supply bench steps each supply by +5 and -5 mV from its own operating point 
 | ss_hot_res_high_caps_low | -0.055 | -0.114 | -0.128 | -10.59 | 0.099 | 1.7 | +2.54 | 33.6 | 0.37 | 399.3 |
 | ss_hot_caps_low | -0.057 | -0.146 | -0.159 | -10.60 | 0.087 | 1.3 | +2.53 | 33.6 | 0.49 | 449.8 |
 
-The vdd_rejection row takes the worst of vdd's steps read both ways, with and without the filter: 0.159 fC/mV at ss_hot_caps_low against 0.2. vdd reaches out mostly through vload, whose sink current follows vdd, as a step that stays; over seconds vload follows its share of vdd by design. A 50 mV step of vdd sets no trigger at any corner, nor does a 0.3 V dip at ff_hot (a scratch run of the supply deck).
+The vdd_rejection row takes the worst of vdd's steps read both ways, with and without the filter: 0.159 fC/mV at ss_hot_caps_low against 0.2. vdd reaches out mostly through vload, whose sink current follows vdd, as a step that stays; over seconds vload follows its share of vdd by design. A 50 mV step of vdd sets no trigger at any corner, nor does a 0.3 V dip at ff_hot (a scratch copy of the supply deck on the circuits of 7658f67, extracted core).
 
 The board must keep `vdd_input` within 1.2 nV/√Hz and vdd within 20 nV/√Hz from 10 kHz to 1 MHz. The enc_supplies row adds both to the ENC: 449.8 e- at ss_hot_caps_low, within 1% of the limit as the enc row itself is there. `vdd_input`'s filter needs a time constant of 2 to 5 ms: shorter lets a step of vdd through (0.5 ms read 0.199 fC/mV at ss_hot_caps_low, design review finding P3), and longer delays the start-up. A diode across its resistor keeps `vdd_input` near vdd when vdd falls.
 
-`make supplies` records supplies out of order at tt, outside CI (`signoff/records/records.toml`), at commit 7658f67; the falling vdd was also run at ss_cold and ff_hot with the same deck:
+`make supplies` records supplies out of order at tt, outside CI (`signoff/records/records.toml`), at commit 7658f67 on the extracted core with the other blocks as schematics; the falling vdd was also run at ss_cold and ff_hot with the same deck:
 
 | Case | vdd (uA) | `vdd_input` (uA) | trigger_n |
 |---|---|---|---|
@@ -172,7 +172,7 @@ The board must keep `vdd_input` within 1.2 nV/√Hz and vdd within 20 nV/√Hz f
 | start-up with `vdd_input` behind a 5 ms filter and a diode | 192 settled | 199 settled | never set; the channel settles in 29.2 ms against 50 |
 | vdd +50 mV with `vdd_input` behind a 0.5 ms filter | 191 to 196 | 198 | never set; out moves by 3.2 mV, 0.076 fC/mV at its peak |
 
-With `vdd_input` 0.1 V below vdd, the drop of a filter that several channels share, every row of the transistor benches is met at tt and at ss_cold (`make input_drop` at commit 7658f67, outside CI; the model, logic and flow rows do not see the pin): charge gain 0.773 to 0.838 V/pC, INL at most 0.057% FS, tail at most 0.026% FS, other_sign at most 0.47%, other_sign_leakage at most 0.55%, ENC 394.9 e- at tt, enc_supplies 397.1 e-, vdd_rejection at most 0.125 fC/mV, stability at least 73.4 deg, power 1.264 mW at tt and start-up at most 12.9 ms.
+With `vdd_input` 0.1 V below vdd, the drop of a filter that several channels share, every row of the transistor benches is met at tt and at ss_cold (`make input_drop` at commit 7658f67 on the extracted core, outside CI; the model, logic and flow rows do not see the pin): charge gain 0.773 to 0.838 V/pC, INL at most 0.057% FS, tail at most 0.026% FS, other_sign at most 0.47%, other_sign_leakage at most 0.55%, ENC 394.9 e- at tt, enc_supplies 397.1 e-, vdd_rejection at most 0.125 fC/mV, stability at least 73.4 deg, power 1.264 mW at tt and start-up at most 12.9 ms.
 
 ## Controlled fast reset
 
