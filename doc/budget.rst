@@ -147,10 +147,10 @@ totals on transistors stand in the first table.
 Noise
 -----
 
-ENC is taken behind a pole-zero corrected CR-RC^4 of 1 us from 100 Hz up, with the detector
-leakage noiseless. The bench prints each block's share, and the squares of the shares add up
-to the square of the whole. The extracted core's devices carry new names, so its pairs,
-tails, sources and cascodes are one share.
+ENC is taken behind a pole-zero corrected CR-RC^4 of 1 us from 100 Hz up, at zero leakage.
+The bench prints each block's share, and the squares of the shares add up to the square of
+the whole. The extracted core's devices carry new names, so its pairs, tails, sources and
+cascodes are one share.
 
 .. list-table::
    :header-rows: 1

@@ -83,9 +83,9 @@ Every figure below is from `signoff run signoff/channel.toml` at commit 7658f67.
 | other_sign, 0.03 to 0.15 pC of the other sign against +0.15 pC | at most 1% | 0.30% | 0.47% (ff_cold) | 0.43% | other_sign |
 | other_sign_leakage, the same at -0.5 nA | at most 1% | 0.44% | 0.66% (ss_hot_res_high_caps_low) | 1.24%, missed | other_sign |
 | rise_time | at most 250 ns | 68.0 ns | 78.8 ns | 78.9 ns | linearity |
-| enc, estimated from .noise | at most 450 e- rms | 394.9 e- | 447.9 e- (ss_hot_caps_low) | 447.8 e- | noise |
+| enc, estimated from .noise at zero leakage | at most 450 e- rms | 394.9 e- | 447.9 e- (ss_hot_caps_low) | 447.8 e- | noise |
 | stability, worst loop | at least 60 deg | 73.4 deg | 71.7 deg (ss_hot_res_high_caps_low) | 71.7 deg | stability |
-| startup | at most 50 ms | 17.3 ms | 28.7 ms (ff_hot) | 28.7 ms | startup |
+| startup, `out` within 1 mV and `x` and `in` within 10 mV of their levels 75 to 80 ms after the ramp | at most 50 ms | 17.3 ms | 28.7 ms (ff_hot) | 28.7 ms | startup |
 | fast_reset_typical, time over threshold from its line, 1.2 to 6.0 pC | at most 1% of the largest | 0.005% | tt only | 0.004% | fast_reset |
 | fast_reset | at most 1% of the largest | 0.005% | 0.039% (ff_cold) | 0.036% | fast_reset |
 | fast_reset_slope, time over threshold per pC | 8 to 12 us/pC | 9.56 us/pC | 8.74 (ff_hot) to 10.59 us/pC | 8.74 to 10.59 us/pC | fast_reset |
@@ -102,6 +102,8 @@ The schematic column is from `signoff sim signoff/channel.toml function linearit
 
 Every row is met at every corner, the faults check catches the six planted faults of the channel (and the core's configuration its layout fault), and both runs end in SIGNOFF PASS. The stretch rows are printed and gate nothing: enc_stretch misses its 300 e- at every corner, inl_model_stretch reads 0.15% FS at tt against 0.05%, and fast_reset_stretch reads at most 0.039% against 0.1%. The rows other_sign, other_sign_leakage, inl_mismatch_crossing, leakage_gain_shift_mismatch, fast_reset_slope, vdd_rejection and enc_supplies are the project's own.
 
+The charge gain settles more slowly than the startup row's levels, because vbn keeps settling behind its filter, so pulses soon after the start-up time do not yet read at their final height.
+
 The enc row is met with 2.1 e- to spare at ss_hot_caps_low, 0.47% of its limit. We aimed at 445 e- at every corner and crossing and missed it in three recorded attempts (`doc/failures.rst`, "ENC at the crossings"), and the vload buffer's wells on their own sources, which keep vdd out of vload, cost another 0.4 e- ("The vload buffer's wells on their sources cost noise and margin"). R0 and the core, which the specification's R0, n and sink currents fix, give 428.7 e- there, and each of the design's own shares sits near its floor at the power it has. The follower's drain now follows its source through a native device on node0, with its deep n-well on that drain, so that a follower of 4500 um² loads neither node0 with its overlap nor out with its p-well: its share fell from 79.9 to 60.4 e- at ss_hot_caps_low, and out falls 1.7 to 2.0 times as fast as node0's steepest full-scale edge (the linearity bench's slew_margin). It also raised the tail at ff_hot from 0.020 to 0.052% FS (0.055% now), as the note "The bootstrapped follower raised the tail" explains.
 
 The noise bench's shares in e- rms at the sign-off corners, from the same run, with the ENC when every pair, tail and source unit of the core is at full shot noise, which the kit's .noise gives only in part (`enc_full_shot_e`):
@@ -115,6 +117,8 @@ The noise bench's shares in e- rms at the sign-off corners, from the same run, w
 | ss_hot_caps_low | 394.9 | 167.1 | 86.6 | 60.2 | 60.4 | 43.9 | 9.7 | 0.0 | 447.9 | 472.7 |
 | ss_hot_res_high_caps_low | 340.7 | 167.0 | 85.9 | 52.3 | 47.9 | 36.4 | 8.2 | 0.0 | 397.2 | 425.0 |
 | tt | 341.9 | 164.8 | 78.7 | 46.0 | 49.0 | 33.7 | 8.0 | 0.0 | 394.9 | 427.3 |
+
+Positive leakage raises the ENC, because T1 then carries the leakage as well. The datasheet's figure with 0.5 nA of leakage shot noise added leaves that out.
 
 The same at the eleven crossings of `make crossings` at commit 7658f67 (`doc/crossings.rst`):
 
@@ -166,10 +170,10 @@ The board must keep `vdd_input` within 1.2 nV/√Hz and vdd within 20 nV/√Hz f
 
 | Case | vdd (uA) | `vdd_input` (uA) | trigger_n |
 |---|---|---|---|
-| vdd falls to 0 V in 20 us, `vdd_input` and vdd_logic held | 191 at rest; returns at most 17 while falling | 198 at rest, at most 261 while vdd falls, 4.8 after 1 ms | never set, so no count; also none at ss_cold and ff_hot |
+| vdd falls to 0 V in 20 us, `vdd_input` and vdd_logic held | 191 at rest; returns at most 17 while falling | 198 at rest, at most 261 while vdd falls, 4.8 after 1 ms | never set at tt, ss_cold and ff_hot, so no count, while `vdd_input` is held; when `vdd_input` falls with vdd through its diode, trigger_n goes low while vdd falls and the counter records one count, a case that `make supplies` does not run |
 | vdd missing, `vdd_input` up | under 1 pA | 13 pA | idle |
 | `vdd_input` missing, vdd up | 193 | returns 2 pA | idle, the timer holding the latch |
-| start-up with `vdd_input` behind a 5 ms filter and a diode | 192 settled | 199 settled | never set; the channel settles in 29.2 ms against 50 |
+| start-up with `vdd_input` behind a 5 ms filter and a diode | 192 settled | 199 settled | never set; `out`, `x` and `in` settle in 29.2 ms against 50 |
 | vdd +50 mV with `vdd_input` behind a 0.5 ms filter | 191 to 196 | 198 | never set; out moves by 3.2 mV, 0.076 fC/mV at its peak |
 
 With `vdd_input` 0.1 V below vdd, the drop of a filter that several channels share, every row of the transistor benches is met at tt and at ss_cold (`make input_drop` at commit 7658f67 on the extracted core, outside CI; the model, logic and flow rows do not see the pin): charge gain 0.773 to 0.838 V/pC, INL at most 0.057% FS, tail at most 0.026% FS, other_sign at most 0.47%, other_sign_leakage at most 0.55%, ENC 394.9 e- at tt, enc_supplies 397.1 e-, vdd_rejection at most 0.125 fC/mV, stability at least 73.4 deg, power 1.264 mW at tt and start-up at most 12.9 ms.
