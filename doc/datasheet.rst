@@ -227,11 +227,11 @@ The kit's .noise gives a weak-inversion unit only part of its shot noise, so the
 also counts every pair, tail and source unit of the core at 2qI: 426.9 e- at tt and 472.2 e-
 at ff_hot. With 0.5 nA of leakage shot noise added, the .noise figure is 408.4 e- at tt.
 Positive leakage raises the ENC, because T1 then carries the leakage as well; that figure
-leaves it out. The table of the corners above gives all three at every corner. R0 makes most of the noise
-(340.6 e- at tt), then the core's pairs, tails and sources (164.9 e-), the OTA's input device
-(76.5 e-) and the follower (64.4 e-). The ENC is least near 0.17 us, at 235 e-, in noise
-alone: at such short shaping the 60 ns rise and the ballistic deficit, which this curve leaves
-out, cost signal.
+leaves it out. The table of the corners above gives all three at every corner. R0 makes most
+of the noise (340.6 e- at tt), then the core's pairs, tails and sources (164.9 e-), the OTA's
+input device (76.5 e-) and the follower (64.4 e-). The ENC is least near 0.17 us, at 235 e-,
+in noise alone: at such short shaping the 60 ns rise and the ballistic deficit, which this
+curve leaves out, cost signal.
 
 Overload recovery
 -----------------
